@@ -1,0 +1,54 @@
+"""Post script of the bias bench: I0 and the headroom of the RF pair and the switches.
+
+Reads bias.dat from $SIGNOFF_DIR (benches/bias.sp) and the run's printed Vdsat of M1 (passed in
+by the deck through run.log's line 'm1_vdsat_v = ...'). Prints, over whole LO periods from 60 ns
+to 100 ns: i0_ma (the mean current of pair a, M3 + M4), i0b_ma (pair b), xa_min_v (the least of
+V(xa), V(xb): the LO-crossing minimum), m1_margin_v (xa_min_v - V(s1) - Vdsat(M1)) and
+sw_vds_min_v (the least, over the cycle, of the lower IF pin less the higher of xa, xb).
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from hoplin import measure  # noqa: E402
+
+T0, T1 = 60e-9, 100e-9
+
+
+def printed(log, name):
+    """A value that the deck printed as 'name = number' in its log."""
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", log)
+    if len(found) != 1:
+        raise measure.MeasureError(f"bias: the run log has {len(found)} lines '{name} = ...', need one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise measure.MeasureError(f"bias: '{name} = {found[0]}' is no number") from None
+
+
+def main(folder):
+    folder = Path(folder)
+    vdsat = printed((folder / "run.log").read_text(errors="replace"), "m1_vdsat_v")
+    d = measure.read_table(folder / "bias.dat", need=["time", "v(xdut.xa)", "v(xdut.xb)", "v(ifp)", "v(ifn)",
+                                                      "v(xdut.xgm.s1)", "ia", "ib"])
+    t = d["time"]
+    period = 1 / measure.F_LO
+    n = int(np.floor((T1 - T0) / period))
+    inside = (t >= T0) & (t <= T0 + n * period)
+    xa_min = float(np.min(np.minimum(d["v(xdut.xa)"], d["v(xdut.xb)"])[inside]))
+    s1 = measure.window_mean(t, d["v(xdut.xgm.s1)"], T0, period, T1)
+    sw = np.minimum(d["v(ifp)"], d["v(ifn)"]) - np.maximum(d["v(xdut.xa)"], d["v(xdut.xb)"])
+    print(f"i0_ma = {measure.window_mean(t, d['ia'], T0, period, T1) * 1e3:.4f}")
+    print(f"i0b_ma = {measure.window_mean(t, d['ib'], T0, period, T1) * 1e3:.4f}")
+    print(f"xa_min_v = {xa_min:.4f}")
+    print(f"m1_margin_v = {xa_min - s1 - vdsat:.4f}")
+    print(f"sw_vds_min_v = {float(np.min(sw[inside])):.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])

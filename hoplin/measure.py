@@ -1,0 +1,418 @@
+"""Measurements on Hoplin bench results (ngspice `wrdata` tables), in SI units.
+
+Every function either returns a number it could decide or raises MeasureError:
+a missing file, an unparsed token, NaN, too short a record or an undecided
+result is never turned into a pass, a zero or a skip.
+
+Time records from ngspice transient runs have non-uniform steps; every
+time-domain measurement here works on the piecewise-linear interpolant of the
+record (exact integrals of it, no resampling).
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+F_LO = 1.8e9  # LO frequency, Hz
+F_RF = 1.9e9  # RF frequency, Hz
+F_IF = 100e6  # IF = RF - LO, Hz; 10 ns is the common period of all three
+K_B = 1.380649e-23  # Boltzmann constant, J/K
+T_REF = 290.0  # noise-figure reference temperature, K
+WHOLE_TOL = 1e-6  # allowed distance of a period count from an integer
+
+
+class MeasureError(Exception):
+    """A measurement could not be made; the check that needs it fails."""
+
+
+# ---------------------------------------------------------------- wrdata tables
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def read_table(path, need=()):
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    Format: one header line of vector names, the first being the scale
+    (time, frequency, ...); then one row per point, whitespace-separated,
+    one column per real vector and two columns (real, imaginary) under a
+    repeated name for a complex vector. Returns {name: array}, complex arrays
+    for complex vectors. A column repeating the scale (as written without
+    wr_singlescale, or when the scale itself is listed) is checked equal to
+    the scale and dropped. `need` lists names that must be present.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise MeasureError(f"{path}: cannot read ({err.strerror})") from None
+    lines = [(n, line.split()) for n, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    names = lines[0][1]
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}:1: no header line of names (set wr_vecnames before wrdata)")
+    rows = lines[1:]
+    if not rows:
+        raise MeasureError(f"{path}: header but no data rows")
+    data = np.empty((len(rows), len(names)))
+    for i, (n, tokens) in enumerate(rows):
+        if len(tokens) != len(names):
+            raise MeasureError(f"{path}:{n}: {len(tokens)} columns, header has {len(names)}")
+        for j, token in enumerate(tokens):
+            try:
+                data[i, j] = float(token)
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: non-numeric token {token!r}") from None
+    bad = ~np.isfinite(data)
+    if bad.any():
+        i, j = np.argwhere(bad)[0]
+        raise MeasureError(f"{path}:{rows[i][0]}: {rows[i][1][j]!r} in column {names[j]!r} is not finite")
+
+    scale = names[0]
+    table = {scale: data[:, 0]}
+    j = 1
+    while j < len(names):
+        name = names[j]
+        if j + 1 < len(names) and names[j + 1] == name:  # complex vector: real, imaginary
+            re, im = data[:, j], data[:, j + 1]
+            if np.array_equal(re, im) and np.any(re != 0):
+                raise MeasureError(f"{path}: {name!r} has two equal columns: "
+                                   "a real vector listed twice, or a complex one with re == im")
+            vec, j = re + 1j * im, j + 2
+        else:
+            vec, j = data[:, j], j + 1
+        if name == scale and np.array_equal(np.real(vec), table[scale]) and not np.any(np.imag(vec)):
+            continue  # the scale written again
+        if name in table:
+            raise MeasureError(f"{path}: vector {name!r} appears twice")
+        table[name] = vec
+    missing = [name for name in need if name not in table]
+    if missing:
+        raise MeasureError(f"{path}: missing vector(s) {missing}; has {list(table)}")
+    return table
+
+
+# ---------------------------------------------------------------- time records
+
+
+def _record(t, x, what="record"):
+    """Check a time record: 1-D, same length, finite, time not decreasing."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape:
+        raise MeasureError(f"{what}: time and values must be 1-D of one length, got {t.shape} and {x.shape}")
+    if t.size < 2:
+        raise MeasureError(f"{what}: {t.size} points, too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasureError(f"{what}: NaN or inf in the record")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{what}: time decreases")
+    return t, x
+
+
+def _slice(t, x, t0, t1, what="record"):
+    """Record points inside [t0, t1], with the interpolated values at t0 and t1 added."""
+    tol = WHOLE_TOL * (t1 - t0)
+    if not t1 > t0:
+        raise MeasureError(f"{what}: empty window [{t0:.6g}, {t1:.6g}]")
+    if t0 < t[0] - tol or t1 > t[-1] + tol:
+        raise MeasureError(f"{what}: window [{t0:.6g}, {t1:.6g}] s is not inside the record "
+                           f"[{t[0]:.6g}, {t[-1]:.6g}] s")
+    i0, i1 = np.searchsorted(t, t0, "right"), np.searchsorted(t, t1, "left")
+    ts = np.concatenate(([t0], t[i0:i1], [t1]))
+    xs = np.concatenate(([np.interp(t0, t, x)], x[i0:i1], [np.interp(t1, t, x)]))
+    return ts, xs
+
+
+def _mean(t, x, t0, t1, what="record"):
+    """Time-weighted mean of x over [t0, t1] (trapezoid rule)."""
+    ts, xs = _slice(t, x, t0, t1, what)
+    return float(np.sum(0.5 * (xs[1:] + xs[:-1]) * np.diff(ts)) / (t1 - t0))
+
+
+def _whole_periods(f, t0, t1, what):
+    """Number of periods of f in [t0, t1]; raise unless it is a whole number >= 1."""
+    if not (f > 0 and math.isfinite(f)):
+        raise MeasureError(f"{what}: frequency {f!r} must be positive")
+    n = (t1 - t0) * f
+    if round(n) < 1 or abs(n - round(n)) > WHOLE_TOL:
+        raise MeasureError(f"{what}: window {t1 - t0:.6g} s holds {n:.9g} periods of "
+                           f"{f:.6g} Hz, not a whole number")
+    return round(n)
+
+
+def tone(t, v, f, t0, t1, min_points_per_period=8):
+    """Complex peak amplitude V of the component at f of v(t) over [t0, t1].
+
+    v(t) = |V| cos(2 pi f t + arg V) + other tones, t absolute (phase
+    referred to t = 0). One DFT bin of the whole window, evaluated as the
+    exact integral of the piecewise-linear record:
+
+        V = (2 / T) * integral_{t0}^{t1} v(t) exp(-j 2 pi f t) dt,  T = t1 - t0
+
+    The window must hold a whole number of periods of f and lie inside the
+    record, which must have at least `min_points_per_period` points a period.
+    """
+    t, v = _record(t, v, "tone")
+    return _tone(t, v, f, t0, t1, min_points_per_period)
+
+
+def _tone(t, v, f, t0, t1, min_points_per_period=8):
+    """tone() on a checked record."""
+    n = _whole_periods(f, t0, t1, "tone")
+    ts, vs = _slice(t, v, t0, t1, "tone")
+    if ts.size - 1 < min_points_per_period * n:
+        raise MeasureError(f"tone: {ts.size - 1} record steps for {n} periods of {f:.6g} Hz, "
+                           f"need {min_points_per_period} a period")
+    w = 2 * np.pi * f
+    h = np.diff(ts)
+    c = -1j * w * h  # phase step across each segment
+    # On a segment, v = va (1 - u) + vb u, u in [0, 1]; weights of va and vb:
+    #   wa = int_0^1 (1 - u) exp(c u) du,  wb = int_0^1 u exp(c u) du
+    small = np.abs(c) < 1e-3
+    cs = np.where(small, 1.0, c)
+    e = np.exp(cs)
+    wb = np.where(small, 0.5 + c / 3 + c * c / 8, (e * (cs - 1) + 1) / cs**2)
+    wa = np.where(small, 0.5 + c / 6 + c * c / 24, (e - 1) / cs - wb)
+    integral = np.sum(h * np.exp(-1j * w * ts[:-1]) * (vs[:-1] * wa + vs[1:] * wb))
+    return complex(2 * integral / (t1 - t0))
+
+
+def conversion_gain_db(t, v_if, emf_peak, f_if, t0, t1, whole=(F_RF, F_LO)):
+    """Conversion gain 20 log10(|IF tone| / emf_peak), dB.
+
+    emf_peak is the peak RF source EMF. The window must also hold whole
+    periods of every frequency in `whole` (RF and LO by default).
+    """
+    for f in whole:
+        _whole_periods(f, t0, t1, "conversion gain")
+    if not (emf_peak > 0 and math.isfinite(emf_peak)):
+        raise MeasureError(f"conversion gain: emf_peak {emf_peak!r} must be positive")
+    amp = abs(tone(t, v_if, f_if, t0, t1))
+    if amp == 0:
+        raise MeasureError("conversion gain: no IF tone at all")
+    return 20 * math.log10(amp / emf_peak)
+
+
+def period_amplitudes(t, v, f, t_start, t_stop):
+    """|tone at f| in each whole period of f from t_start, none past t_stop.
+
+    Returns (t_mid, amp): the middle of each period and its peak amplitude.
+    """
+    t, v = _record(t, v, "period amplitudes")
+    n = math.floor((t_stop - t_start) * f + WHOLE_TOL)
+    if n < 1:
+        raise MeasureError(f"period amplitudes: [{t_start:.6g}, {t_stop:.6g}] s holds no "
+                           f"whole period of {f:.6g} Hz")
+    starts = t_start + np.arange(n) / f
+    amp = np.array([abs(_tone(t, v, f, a, a + 1 / f)) for a in starts])
+    return starts + 0.5 / f, amp
+
+
+def wake_time(t, v_if, emf_peak, f_if, t_edge, t_end, run_after=2e-6, final_window=0.5e-6,
+              final_spread_db=0.2, min_gain_db=3.0, sleep_below_db=20.0, band_db=1.0):
+    """Wake-up time after the power-down (PD) edge, s.
+
+    PD is high from the start, falls at t_edge; the run must last at least
+    `run_after` after the edge. Per-IF-period amplitudes are taken in whole
+    periods from the edge (awake) and in whole periods ending at the edge
+    (asleep, at least one). Final amplitude: mean of the awake periods in the
+    last `final_window` before t_end; their spread (max - min, dB) must be
+    under `final_spread_db`. The final gain (final / emf_peak) must be at least
+    `min_gain_db` and the largest sleeping amplitude `sleep_below_db` below
+    the final. Result: the end of the last awake period whose amplitude is
+    outside +/- `band_db` of final, from the edge; 0 if none is.
+    """
+    t, v = _record(t, v_if, "wake")
+    if t_end - t_edge < run_after * (1 - 1e-9):
+        raise MeasureError(f"wake: run lasts {t_end - t_edge:.6g} s after the PD edge, "
+                           f"need {run_after:.6g} s")
+    if t_end > t[-1] + WHOLE_TOL / f_if:
+        raise MeasureError(f"wake: record ends at {t[-1]:.6g} s, before t_end {t_end:.6g} s")
+    if not (emf_peak > 0 and math.isfinite(emf_peak)):
+        raise MeasureError(f"wake: emf_peak {emf_peak!r} must be positive")
+    n_sleep = math.floor((t_edge - t[0]) * f_if + WHOLE_TOL)
+    if n_sleep < 1:
+        raise MeasureError("wake: no whole IF period before the PD edge to measure the sleeping amplitude")
+    _, a_sleep = period_amplitudes(t, v, f_if, t_edge - n_sleep / f_if, t_edge)
+    t_mid, a = period_amplitudes(t, v, f_if, t_edge, t_end)
+    last = t_mid - 0.5 / f_if >= t_end - final_window - WHOLE_TOL / f_if
+    if not last.any():
+        raise MeasureError(f"wake: no whole IF period in the final {final_window:.3g} s")
+    if np.any(a[last] <= 0):
+        raise MeasureError("wake: zero IF amplitude in the final window")
+    spread = 20 * math.log10(a[last].max() / a[last].min())
+    if spread >= final_spread_db:
+        raise MeasureError(f"wake: final amplitude spreads {spread:.3f} dB over the last "
+                           f"{final_window:.3g} s (limit {final_spread_db} dB): still settling")
+    final = a[last].mean()
+    gain = 20 * math.log10(final / emf_peak)
+    if gain < min_gain_db:
+        raise MeasureError(f"wake: final gain {gain:.2f} dB is under {min_gain_db} dB")
+    sleep = 20 * math.log10(max(a_sleep.max(), 1e-300) / final)
+    if sleep > -sleep_below_db:
+        raise MeasureError(f"wake: sleeping amplitude is only {-sleep:.2f} dB below final "
+                           f"(need {sleep_below_db} dB)")
+    dev = np.abs(20 * np.log10(np.maximum(a, 1e-300) / final))
+    outside = np.nonzero(dev > band_db)[0]
+    return 0.0 if outside.size == 0 else float((outside[-1] + 1) / f_if)
+
+
+def crossing_time(t, x, level):
+    """First time x rises to `level` (linear interpolation); raise if it never does."""
+    t, x = _record(t, x, "crossing")
+    above = np.nonzero(x >= level)[0]
+    if above.size == 0:
+        raise MeasureError(f"crossing: never reaches {level:.6g}")
+    i = above[0]
+    if i == 0:
+        raise MeasureError(f"crossing: already at {level:.6g} at the start of the record")
+    return float(t[i - 1] + (level - x[i - 1]) / (x[i] - x[i - 1]) * (t[i] - t[i - 1]))
+
+
+def _settle_time(t, x, band, final_window, what):
+    """Time after which x stays within band * |final| of final (mean of the last final_window)."""
+    final = _mean(t, x, t[-1] - final_window, t[-1], what)
+    if final == 0:
+        raise MeasureError(f"{what}: final value is 0, a relative band is undefined")
+    tol = band * abs(final)
+    dev = x - final
+    if np.any(np.abs(dev[t >= t[-1] - final_window]) > tol):
+        raise MeasureError(f"{what}: not within {band:.0%} of its final {final:.6g} over the "
+                           f"last {final_window:.3g} s: not settled")
+    out = np.nonzero(np.abs(dev) > tol)[0]
+    if out.size == 0:
+        return float(t[0])
+    i = out[-1]  # last sample outside; the next one is inside
+    edge = math.copysign(tol, dev[i])
+    return float(t[i] + (edge - dev[i]) / (dev[i + 1] - dev[i]) * (t[i + 1] - t[i]))
+
+
+def startup_time(t, idd, vcm, vdd, vdd_final, band=0.02, final_window=0.5e-6):
+    """Start-up time, s: from VDD first reaching 90 % of vdd_final until both the
+    supply current idd and the IF common mode vcm stay within `band` of their
+    final values (time-weighted means of the last `final_window`, in which
+    both must stay inside the band). 0 if both are inside already at 90 %.
+    """
+    t, vdd = _record(t, vdd, "startup vdd")
+    t90 = crossing_time(t, vdd, 0.9 * vdd_final)
+    if t[-1] - t90 < final_window:
+        raise MeasureError(f"startup: record ends {t[-1] - t90:.6g} s after VDD reaches 90 %, "
+                           f"need {final_window:.3g} s")
+    _, idd = _record(t, idd, "startup idd")
+    _, vcm = _record(t, vcm, "startup vcm")
+    t_in = max(_settle_time(t, idd, band, final_window, "startup idd"),
+               _settle_time(t, vcm, band, final_window, "startup vcm"))
+    return max(0.0, t_in - t90)
+
+
+def window_mean(t, x, t0, period, t_end):
+    """Time-weighted mean of x over the most whole periods from t0 not past t_end."""
+    t, x = _record(t, x, "window mean")
+    if not period > 0:
+        raise MeasureError(f"window mean: period {period!r} must be positive")
+    n = math.floor((t_end - t0) / period + WHOLE_TOL)
+    if n < 1:
+        raise MeasureError(f"window mean: [{t0:.6g}, {t_end:.6g}] s holds no whole period of {period:.6g} s")
+    return _mean(t, x, t0, t0 + n * period, "window mean")
+
+
+# ---------------------------------------------------------------- noise figure
+
+
+def _positive(what, *values):
+    for v in values:
+        if not (np.all(np.isfinite(v)) and np.all(np.asarray(v) > 0)):
+            raise MeasureError(f"{what}: inputs must be finite and positive, got {v!r}")
+
+
+def db10(x):
+    """10 log10(x) of a power ratio."""
+    _positive("db10", x)
+    return 10 * np.log10(x)
+
+
+def f_held(inoise_v2_per_hz, r_source=100.0, t0=T_REF):
+    """Noise factor with held switches: input-referred noise density (V^2/Hz,
+    referred to the source EMF) over the source resistance's 4 k T0 R."""
+    s = np.asarray(inoise_v2_per_hz, dtype=float)
+    _positive("f_held", s, r_source, t0)
+    f = s / (4 * K_B * t0 * r_source)
+    if np.any(f < 1 - 1e-6):
+        raise MeasureError(f"f_held: F = {np.min(f):.6g} < 1: input noise below the source's own "
+                           "(not V^2/Hz at the source EMF, or wrong source resistance)")
+    if np.any(f > 1e6):
+        raise MeasureError(f"f_held: F = {np.max(f):.6g}: input noise looks like V/sqrt(Hz) "
+                           "(set sqrnoise in the deck)")
+    return f if f.ndim else float(f)
+
+
+def a_eff(a_held, zout_if, zout_rf):
+    """Effective held gain: |A_held(RF)| * |Zout(IF)| / |Zout(RF)| (complex inputs allowed)."""
+    a, zi, zr = abs(a_held), abs(zout_if), abs(zout_rf)
+    _positive("a_eff", a, zi, zr)
+    return a * zi / zr
+
+
+def nf_dsb(f_held, a_eff, gc):
+    """DSB noise factor (linear) from the held-switch estimate:
+
+        F_DSB = F_held * (A_eff / Gc)^2 / 2      (= F_held * pi^2 / 8 for ideal switching)
+
+    Gc is the linear conversion gain. A_eff must exceed Gc (ideal ratio pi/2):
+    a smaller held gain means the switches were not held and the estimate would
+    read low.
+    """
+    _positive("nf_dsb", f_held, a_eff, gc)
+    if a_eff <= gc:
+        raise MeasureError(f"nf_dsb: held gain {a_eff:.6g} does not exceed conversion gain {gc:.6g} "
+                           "(ideal ratio pi/2): switches not held")
+    return f_held * (a_eff / gc) ** 2 / 2
+
+
+# ---------------------------------------------------------------- two-tone
+
+
+def available_power_dbm(emf_peak, r_source=100.0):
+    """Available power of a source of peak EMF emf_peak and resistance r_source, dBm:
+    (emf_peak / sqrt 2)^2 / (4 R) in mW."""
+    _positive("available power", emf_peak, r_source)
+    return 10 * math.log10((emf_peak / math.sqrt(2)) ** 2 / (4 * r_source) / 1e-3)
+
+
+def iip3_dbm(p_in_dbm, p_fund_dbm, p_im3_dbm):
+    """Input IP3, dBm: Pin + (Pfund - Pim3) / 2. Pfund and Pim3 enter only as a
+    difference, so any common reference (e.g. dB of peak volts) will do."""
+    if not all(math.isfinite(p) for p in (p_in_dbm, p_fund_dbm, p_im3_dbm)):
+        raise MeasureError("iip3: non-finite input")
+    if p_im3_dbm >= p_fund_dbm:
+        raise MeasureError(f"iip3: IM3 ({p_im3_dbm:.2f}) not below the fundamental "
+                           f"({p_fund_dbm:.2f}): not in the weak-signal range")
+    return p_in_dbm + (p_fund_dbm - p_im3_dbm) / 2
+
+
+def iip3_from_two_levels(p_in_dbm, p_fund_dbm, p_im3_dbm, tol_fund=0.1, tol_im3=0.3):
+    """IIP3 from two input levels, checking the slopes (dB/dB) are 1 (fundamental)
+    and 3 (IM3) within the tolerances. Each argument is a pair (low, high).
+
+    Returns {'iip3_dbm': at the lower level, 'iip3_each_dbm': (low, high),
+    'slope_fund': ..., 'slope_im3': ...}.
+    """
+    (p1, p2), (f1, f2), (m1, m2) = p_in_dbm, p_fund_dbm, p_im3_dbm
+    if not p2 - p1 > 0:
+        raise MeasureError(f"iip3: input levels {p1}, {p2} must rise")
+    slope_fund, slope_im3 = (f2 - f1) / (p2 - p1), (m2 - m1) / (p2 - p1)
+    if abs(slope_fund - 1) > tol_fund or abs(slope_im3 - 3) > tol_im3:
+        raise MeasureError(f"iip3: slopes {slope_fund:.3f} (fund) and {slope_im3:.3f} (IM3) "
+                           "are not 1 and 3: out of the weak-signal range")
+    each = (iip3_dbm(p1, f1, m1), iip3_dbm(p2, f2, m2))
+    return {"iip3_dbm": each[0], "iip3_each_dbm": each,
+            "slope_fund": slope_fund, "slope_im3": slope_im3}
