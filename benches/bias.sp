@@ -6,10 +6,9 @@
 * model's vdss) and I0 with no LO; a 100 ns LO-only transient gives the rest, averaged or taken
 * at its extreme over whole LO periods from 60 ns (benches/bias.py). The device currents are read
 * from the schematic's instances (M3, M4 carry pair a's current; M5, M6 pair b's).
-* The kit's mismatch models are asked for (the .lib line; signoff loads its own copy): rows with
-* samples draw one mismatch sample a run, the others run without mismatch.
+* This deck runs without mismatch; benches/bias_mm.sp is the same deck with the kit's mismatch
+* models asked for, one mismatch sample a run.
 
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .include ../cells/hoplin.spice
 .include fixture.spice
 .param emf_lo=0.6 tr=2n
@@ -36,9 +35,10 @@ set wr_singlescale
 set wr_vecnames
 op
 let i0_op_ma = (@n.xdut.xquad.xm3.nsg13_lv_nmos[ids] + @n.xdut.xquad.xm4.nsg13_lv_nmos[ids]) * 1e3
-let m1_vdsat_v = @n.xdut.xgm.xm1.nsg13_lv_nmos[vdss]
-let m1_id_ma = @n.xdut.xgm.xm1.nsg13_lv_nmos[ids] * 1e3
-let bleed_share = @n.xdut.xgm.xmp1.nsg13_lv_pmos[ids] / @n.xdut.xgm.xm1.nsg13_lv_nmos[ids]
+let m1_vdsat_v = @n.xdut.xgm.xm1a.nsg13_lv_nmos[vdss]
+let m1_id = @n.xdut.xgm.xm1a.nsg13_lv_nmos[ids] + @n.xdut.xgm.xm1b.nsg13_lv_nmos[ids] + @n.xdut.xgm.xm1c.nsg13_lv_nmos[ids] + @n.xdut.xgm.xm1d.nsg13_lv_nmos[ids]
+let m1_id_ma = m1_id * 1e3
+let bleed_share = @n.xdut.xgm.xmp1.nsg13_lv_pmos[ids] / m1_id
 let xa_op_v = v(xdut.xa)
 let vlb_v = v(xdut.vlb)
 let vbn_v = v(xdut.vbn)

@@ -78,7 +78,9 @@ alter @vrf[acmag] = 0.5
 * with one point a summary: each device's output noise (onoise_<device>) for the shares
 noise v(ifp,ifn) vrf lin 1 1.9e9 1.9e9 1
 wrdata noise_nrf.dat inoise_spectrum onoise_spectrum
-wrdata noise_dev.dat onoise_spectrum onoise_n.xdut.xgm.xm1.nsg13_lv_nmos onoise_n.xdut.xgm.xm2.nsg13_lv_nmos
+wrdata noise_dev.dat onoise_spectrum onoise_n.xdut.xgm.xm1a.nsg13_lv_nmos onoise_n.xdut.xgm.xm1b.nsg13_lv_nmos
++ onoise_n.xdut.xgm.xm1c.nsg13_lv_nmos onoise_n.xdut.xgm.xm1d.nsg13_lv_nmos onoise_n.xdut.xgm.xm2a.nsg13_lv_nmos
++ onoise_n.xdut.xgm.xm2b.nsg13_lv_nmos onoise_n.xdut.xgm.xm2c.nsg13_lv_nmos onoise_n.xdut.xgm.xm2d.nsg13_lv_nmos
 + onoise_n.xdut.xgm.xrsa.nr1 onoise_n.xdut.xgm.xrsb.nr1 onoise_n.xdut.xgm.xmp1.nsg13_lv_pmos
 + onoise_n.xdut.xgm.xmp2.nsg13_lv_pmos onoise_n.xdut.xgm.xrba.nr1 onoise_n.xdut.xgm.xrbb.nr1
 + onoise_n.xdut.xquad.xm3.nsg13_lv_nmos onoise_n.xdut.xquad.xm4.nsg13_lv_nmos

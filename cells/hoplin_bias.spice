@@ -13,18 +13,21 @@
 * one-finger PMOS diode MPD, so each bleed finger carries 75 uA: bleed = 24 * 75 uA = 1.8 mA,
 * 60% of I(M1) = 3 mA. Since the replica carries the same bleed share, I0 does not depend on it.
 *
-* vlb: a 75 uA mirror output (MPLB) into a diode at the switches' current density (MLB) on top of
-* 7.4 kohm: vlb tracks Vgs(switch), so xa sits near 0.39 V over process, above Rs drop
-* (0.075 V) + Vdsat(M1) + 0.1 V.
+* vlb: a 40 uA low-overdrive mirror output (MPLB) into a diode near the switches' current density
+* (MLB) on top of 11.8 kohm: vlb tracks Vgs(switch), so xa sits 0.32 to 0.49 V over process, above
+* Rs drop (0.07 V) + Vdsat(M1) + 0.1 V.
 *
-* Branch currents at typical: 125 + 75 + 75 = 275 uA (plan: <= 300 uA).
+* Branch currents at typical: 125 + 75 + 40 + 40 = 280 uA (plan: <= 300 uA).
 * Power-down (pdi high, pdb low): MPS opens the IBIAS path (the reference stays live outside
-* and finds no path), MNP1 pulls vbn and MNP2 vlb to VSS, MPP1 pulls vbp to VDD: every branch off.
+* and finds no path), MNP1 pulls vbn and MNP2 vlb to VSS, MPP1 and MPP2 pull vbp and vpl to VDD:
+* every branch off.
 
 .subckt hoplin_bias ibias vbn vbp vlb pdi pdb vdd vss
 
-* Series PD switch on the reference: PMOS, source at IBIAS (about 0.7 V), on with pdi low.
-XMPS vbn pdi ibias vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Series PD switch on the reference: PMOS, on with pdi low. Its gate sees only about 0.7 V, so it
+* is wide: at 4 um it dropped 0.1 V at ss_cold, which pushed the reference mirror out of
+* saturation and cut I0 by 10% (design notes, I0 under mismatch); at 40 um the drop is 0.02 V.
+XMPS vbn pdi ibias vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=7.48p ad=6.08p ps=50.58u pd=41.52u
 
 * Replica half-circuit, 1/24: one finger of each device of the main path.
 XM3R vbn vlb xr vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
@@ -38,16 +41,28 @@ XMNB vbp vbn snb vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u 
 XRNB snb vss vss rppd w=0.5u l=1.7u
 XMPD vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Switch-gate level: 75 uA into a one-finger diode of the switches' 3.75 um finger, on 7.4 kohm
-* rppd (1 um wide, 28.7 um long: 0.55 V). The diode runs at 1.5 times the switches' density at
-* the LO crossing, so xa sits about 0.16 V below slb: near 0.39 V at typical.
-XMPLB vlb vbp vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMLB vlb vlb slb vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
-XRLB slb vss vss rppd w=1u l=28.7u
+* Switch-gate level vlb, VDD - vlb is only 0.15 V at ss_hot. A copy of the bleed mirror (vbp,
+* overdrive 0.3 V) sat in triode there and gave 38 to 53 uA in place of 75 (design notes, vlb
+* source in triode), so vlb has a PMOS mirror of its own at low overdrive: MNL (0.32 of M1R,
+* 24*Rs scaled the same) draws 40 uA through the wide diode MPL; MPLB, the same 40 um, keeps
+* 40 uA down to a Vsd of about 0.12 V. The 40 uA runs into a one-finger diode MLB (2.75 um:
+* 15 uA/um against the switches' 13 uA/um at the LO crossing) on RLB (rppd, 1 um by 45 um,
+* 11.8 kohm: 0.47 V), so xa sits a little above RLB's drop less a switch overdrive; RLB's wcs
+* value lifts xa at the slow corners, where M1 needs more Vds. RLB and MLB set the split of the
+* 1.08 V stack at ss between M1's margin and the switches' Vds (0.10 and 0.24 V at ss_cold, 0.11
+* and 0.21 V at ss_hot: bias bench). 3.75 um left ss_cold's margin at 0.091 V.
+XMNL vpl vbn snl vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XRNL snl vss vss rppd w=0.5u l=3.4u
+* 40 um at L = 0.26 um in ten 4 um fingers: overdrive about 0.1 V at 40 uA.
+XMPL vpl vpl vdd vdd sg13_lv_pmos w=40u l=0.26u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+XMPLB vlb vpl vdd vdd sg13_lv_pmos w=40u l=0.26u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+XMLB vlb vlb slb vss sg13_lv_nmos w=2.75u l=0.13u ng=1 as=0.935p ad=0.935p ps=6.18u pd=6.18u
+XRLB slb vss vss rppd w=1u l=45u
 
 * Power-down pulls.
 XMNP1 vbn pdi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNP2 vlb pdi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPP1 vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPP2 vpl pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends hoplin_bias

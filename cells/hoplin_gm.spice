@@ -16,9 +16,8 @@
 * charge of its own. PD high holds pre low.
 *
 * Matched pairs are separate instances (a copy made with m shares one mismatch draw).
-* M1, M2: 24 fingers of 10 um; hoplin_bias holds a one-finger replica of the same finger
-* (the ratio N = 24 sets the current). Junction areas follow the kit's even-finger layout rule
-* (end source strips 0.34 um, inner strips 0.38 um).
+* M1, M2: 24 fingers of 10 um a side, as four 6-finger instances; hoplin_bias holds a one-finger
+* replica of the same finger (the ratio N = 24 sets the current).
 
 .subckt hoplin_gm rfp rfn xa xb vbn vbp pre preb vdd vss
 
@@ -37,12 +36,22 @@ XMBPA vbn preb ga vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMBNB vbn pre gb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBPB vbn preb gb vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* RF pair: 240 um, minimum length for fT (a longer channel barely raises ro on this kit, and
-* costs gate capacitance); 2.9 mA puts it near gm/Id = 12.5, where gm is large enough for a
+* RF pair: 240 um a side, minimum length for fT (a longer channel barely raises ro on this kit,
+* and costs gate capacitance); 2.9 mA puts it near gm/Id = 12.5, where gm is large enough for a
 * real degeneration without a large Rs drop. 156 um (gm 31 mS) gave 1 dB less gain.
-* as = 10u*(2*0.34u + 11*0.38u), ad = 10u*0.38u*12, ps, pd by the kit's even-finger rule.
-XM1 xa ga s1 vss sg13_lv_nmos w=240u l=0.13u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
-XM2 xb gb s2 vss sg13_lv_nmos w=240u l=0.13u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+* Each side is four separate 6-finger devices (A..D, to be drawn common-centroid with the other
+* side): the kit draws one length and width error an instance, and one 24-finger instance put the
+* whole of it on I0 (design notes, I0 under mismatch).
+* Junctions by the kit's even-finger rule (end source strips 0.34 um, inner strips 0.38 um):
+* as = 10u*(2*0.34u + 2*0.38u) = 14.4p, ad = 10u*0.38u*3 = 11.4p, ps = 82.9u, pd = 62.3u.
+XM1A xa ga s1 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+XM1B xa ga s1 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+XM1C xa ga s1 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+XM1D xa ga s1 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+XM2A xb gb s2 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+XM2B xb gb s2 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+XM2C xb gb s2 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+XM2D xb gb s2 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
 
 * Degeneration: 25.6 ohm rppd, 20 um wide (2.9 mA, 0.15 mA/um), 0.085 squares plus heads;
 * drop 0.075 V. 36 ohm gave IIP3 -0.1 dBm but 0.8 dB less gain at typical: the trade is set
