@@ -12,6 +12,7 @@ noise analysis, so the held .noise is carried to the switching mixer by the meas
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,7 +37,8 @@ def one(folder, name, column, freq):
 def shares(folder, top=8):
     """The largest shares of the output noise power among the devices that the bench lists
     (the RF pair, Rs, bleeds, Rb, switches, loads and the 10 kohm IF load); share_sum is the
-    part of the total that the listed devices make."""
+    part of the total that the listed devices make. The four instances of each RF device count
+    as one."""
     d = measure.read_table(Path(folder) / "noise_dev.dat", need=["onoise_spectrum"])
     total = float(d["onoise_spectrum"][0]) ** 2
     found = {}
@@ -44,6 +46,8 @@ def shares(folder, top=8):
         if name.startswith("onoise_") and name != "onoise_spectrum":
             device = name[len("onoise_"):].replace(".nsg13_lv_nmos", "").replace(".nsg13_lv_pmos", "")
             device = device.replace(".nr1", "").replace("n.xdut.", "").replace("r.xdut.", "").replace("xdut.", "")
+            # M1 and M2 are four instances each (xm1a..xm1d): their shares add up to one device.
+            device = re.sub(r"^(xgm\.xm[12])[a-d]$", r"\1", device)
             found[device] = found.get(device, 0.0) + float(value[0]) ** 2 / total
     if not found:
         raise measure.MeasureError("noise_nrf.dat holds no device contributions")
