@@ -27,7 +27,8 @@
 * Series PD switch on the reference: PMOS, on with pdi low. Its gate sees only about 0.7 V, so it
 * is wide: at 4 um it dropped 0.1 V at ss_cold, which pushed the reference mirror out of
 * saturation and cut I0 by 10% (design notes, I0 under mismatch); at 40 um the drop is 0.02 V.
-XMPS vbn pdi ibias vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=7.48p ad=6.08p ps=50.58u pd=41.52u
+* Eight 5 um fingers; junctions by the kit's even-finger rule: as = 5u*(2*0.34u + 3*0.38u).
+XMPS vbn pdi ibias vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * Replica half-circuit, 1/24: one finger of each device of the main path.
 XM3R vbn vlb xr vss sg13_lv_nmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u

@@ -15,7 +15,7 @@ drawn.
 |---|---|---|---|
 | R1 | The power-down row could be met by the bench, not the IP, if the reference were gated | pd bench at four corners, reference live from a kit PMOS mirror output, active first then sleep; the planted fault tests/faults/ibias_path_closed_in_pd.patch (MPS gate on VSS) must fail pd_current | done: pd_current 0.029 to 0.756 uA (ff_hot) against 5 uA, full run; the planted fault reads 48.3 to 50.9 uA and fails pd_current (the full run's fault check) |
 | R2 | The quad current was an uncontrolled remainder of two large currents | bias bench (project rows bias_i0, bias_m1_margin, bias_sw_vds) at four corners; bias_mm bench (bias_i0_mismatch, bias_m1_margin_mismatch) at tt and ss_cold | partly done: I0 is set by a 1/24 half-circuit replica at M1's Vds; nominal rows met at four corners (I0 1.222 to 1.375 mA, margin 0.104 to 0.241 V, switch Vds 0.208 to 0.328 V, full run). The two mismatch rows are missed and pending (S2); the crossings are not run yet (pending: crossings) |
-| R3 | The IIP3 budget left out the quad | two-tone and P1dB on transistors at four corners; model IIP3 | pending: two-tone, model. The current split of the plan is built (2.9 mA a side, bleed 59%, RL 290 ohm); a development deck outside the project read about -1.5 dBm at tt (schematic), which is not a project figure |
+| R3 | The IIP3 budget left out the quad | two-tone and P1dB on transistors at four corners; model IIP3 | pending: two-tone, model. The current split of the plan is built (2.9 mA a side, bleed 59%, RL 290 ohm); a development deck outside the project read about -1.5 dBm at tt (schematic) on the first circuit, before the bias changes of the design notes' items 9 and 10, which is not a project figure |
 | R4 | The held-switch noise at 100 MHz counted the wrong noise | noise bench: F_held from .noise at 1.9 GHz, also printed at 100 MHz, source resistors noiseless with 4kT(290 K)R added, each device's share; tests test_f_held_matched_attenuator_in_ngspice (a resistive attenuator of known noise figure at -40, 27 and 85 C) and test_f_held_units_guard | done: nf_dsb 7.01 to 8.81 dB (ss_hot) against 13 dB, full run; tt: F_held 5.93 dB at 1.9 GHz, 6.59 dB at 100 MHz |
 | R5 | The corners missed the worst case of gain, noise and wake-up | every locked row at tt, ss_cold, ss_hot and ff_hot in the full run | done: worst gain 5.24 dB and worst NF 8.81 dB are both at ss_hot |
 | R6 | The wake bench would pass a dead or still-settling mixer | tests test_wake_exponential_known_answer (a 400 ns exponential), test_wake_bad_runs_raise (a dead tone and a still-rising ramp, each must fail; also a short run and a low final gain), test_wake_late_dip_counts, test_wake_loud_sleeping_period_raises; the wake bench runs 2.1 us after the edge | done: wake 0.10 to 0.15 us (ss_cold), full run |
