@@ -3,8 +3,8 @@
 *
 * Blocks (one file each in cells/): hoplin_bias (replica bias, PD switch on IBIAS), hoplin_gm
 * (rppd-degenerated RF pair with PMOS bleeds), hoplin_quad (LO switching quad, AC-coupled LO on
-* rppd self-bias), hoplin_load (rppd loads), hoplin_wake (PD buffers and the level-seeking
-* precharge one-shot). Top-level nets that benches use: vlb, xa, xb, vbn, vbp.
+* rppd self-bias), hoplin_load (rppd loads and PMOS current feeds), hoplin_wake (PD buffers
+* and the level-seeking precharge one-shot). Top-level nets that benches use: vlb, xa, xb, vbn, vbp, vbf, pre, preb.
 *
 * Estimated wire loads (the kit's cparasitic), floorplan estimates until the mixer is drawn:
 * xa, xb +100 fF (RF pair to quad), IFP, IFN +150 fF (quad to load and pins); the switch gates'
@@ -18,10 +18,10 @@
 
 .subckt hoplin rfp rfn lop lon ifp ifn pd ibias vdd vss
 XWAKE pd pdi pdb pre preb vdd vss hoplin_wake
-XBIAS ibias vbn vbp vlb pdi pdb vdd vss hoplin_bias
+XBIAS ibias vbn vbp vlb vbf pdi pdb vdd vss hoplin_bias
 XGM rfp rfn xa xb vbn vbp pre preb vdd vss hoplin_gm
-XQUAD lop lon xa xb ifp ifn vlb pre preb vdd vss hoplin_quad
-XLOAD ifp ifn vdd vss hoplin_load
+XQUAD lop lon xa xb ifp ifn vlb pre preb pdi vdd vss hoplin_quad
+XLOAD ifp ifn vbf vdd vss hoplin_load
 XWXA xa vss cparasitic c=100f
 XWXB xb vss cparasitic c=100f
 XWIP ifp vss cparasitic c=150f

@@ -21,15 +21,18 @@
 *   All paths are CMOS or capacitive: no static current in either state
 *   (awake: pdb = n1 = VDD; asleep: pdb = n1 = 0). Leakage only.
 *
-* Measured (dev benches, 100 ohm / 1 ns PD drive, 60/60/100/100 fF loads):
-*   pulse 41 ns (ff, 1.32 V, bcs) .. 53 ns (tt) .. 77 ns (ss, 1.08 V, -40 C,
-*   wcs); same after 20 ns and 100 ns sleeps; mismatch sd 1 ns (ff) .. 3 ns (ss)
-*   PD rise -> pre low 0.6 .. 1.4 ns; leakage 0.53 nA tt, 31 nA ff 85 C
-* Power-on with PD low: n1 starts at 0, so pre pulses once while VDD ramps.
-*   For ramps up to ~50 ns the pulse outlasts 90 % VDD by 30..100 ns. On a
-*   1 us ramp n1 tracks VDD (lag = slope * tau ~ 55 mV, far below VH), so the
-*   pulse ends at VDD ~ 0.4..0.7 V, before VDD is good: hold PD high until
-*   the supply is up to get a full precharge.
+* Duty bench (signoff sim, bench duty, at tt, ss_cold, ss_hot and ff_hot; schematic, the whole
+* mixer; PD through 100 ohm with 1 ns edges; pre's high time at VDD/2):
+*   pulse 41.05 .. 41.08 ns (ff_hot), 53.06 .. 53.10 ns (tt), 68.25 .. 68.27 ns (ss_hot),
+*   76.85 .. 76.96 ns (ss_cold), the same within 0.11 ns after sleeps of 20, 100, 300 ns and long
+*   PD re-asserted 20 ns into the pulse: PD pin to pre low 0.40 (ff_hot) .. 0.57 (tt) ..
+*   0.85 (ss_hot) .. 0.89 ns (ss_cold)
+*   No committed bench measures the pulse under mismatch or this block's own leakage.
+* Power-on with PD low: n1 starts at 0, so pre pulses once while VDD ramps. On a slow ramp n1
+*   follows VDD with a lag of only slope * tau (55 mV on a 1.2 V/us ramp, far below VH), so the
+*   pulse can end before VDD is good: hold PD high until the supply is up to get a full
+*   precharge. No committed bench times the power-on pulse (the startup bench judges the supply
+*   current and IF common mode).
 *
 * Junction geometry on every MOS: one finger, 0.3 um diffusion length,
 * as = ad = w*0.3u, ps = pd = 2*(w + 0.3u).
@@ -48,10 +51,12 @@ XMP3 pdb pdi vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.6p  ad=0.6p  ps=4.6u 
 XMN3 pdb pdi vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.3p  ad=0.3p  ps=2.6u pd=2.6u
 
 * --- timing node -------------------------------------------------------
-* R1: 0.5 um rppd, l = 295 um -> ~152 kohm typ (meander in layout); with
+* R1: 0.5 um rppd, 295 um long straight (~150 kohm typ), written as the meander the layout
+* draws: 23 stripes of 12.13 um (b = 22 bends); the kit's model counts each bend so that the
+* two forms simulate alike (150 kohm at tt, .op), and LVS compares the drawn form; with
 * C1 gives tau ~ 45 ns; VH ~ 0.68 VDD -> pulse ~1.1 tau, which puts the
 * corner spread (x1.8) at the geometric centre of the 30..100 ns window
-XR1 pdb n1 vss rppd w=0.5u l=295u
+XR1 pdb n1 vss rppd w=0.5u l=12.13u b=22 ps=0.18u
 * C1: 14 x 14 um MIM, ~296 fF; bottom plate (MINUS) on vss
 XC1 n1 vss cap_cmim w=14u l=14u
 * MR: resets C1 while PD is high; ~1.5 kohm at ss 1.08 V -> tau ~0.5 ns,

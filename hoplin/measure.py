@@ -416,3 +416,179 @@ def iip3_from_two_levels(p_in_dbm, p_fund_dbm, p_im3_dbm, tol_fund=0.1, tol_im3=
     each = (iip3_dbm(p1, f1, m1), iip3_dbm(p2, f2, m2))
     return {"iip3_dbm": each[0], "iip3_each_dbm": each,
             "slope_fund": slope_fund, "slope_im3": slope_im3}
+
+
+def two_tone_iip3(records, p_in_dbm, f_if=(95e6, 105e6), t0=100e-9, t1=300e-9, tol_im3=0.3):
+    """Two-tone IIP3 of a down-converter from IF records at two input levels, dBm.
+
+    records: ((t, v) at the lower level, (t, v) at the higher), v the differential IF voltage;
+    p_in_dbm: (low, high), the available power of one tone. f_if = (f1, f2) are the IF images of
+    the two tones (f1 < f2); the third-order products lie at 2 f1 - f2 (beside f1) and 2 f2 - f1
+    (beside f2). Each side pairs its IM3 with its own fundamental; each tone comes from one DFT
+    over [t0, t1], which must hold whole periods of every tone. The IM3 must rise 3 +/- tol_im3
+    dB per dB and the fundamentals 1 +/- 0.1 on both sides, or the record is not in the
+    weak-signal range and this raises.
+
+    Returns {'iip3_dbm': the worst of both sides at both levels, 'side': 'low' or 'high' (the
+    worse IM3 side), 'lower': ..., 'upper': ... (each side's iip3_from_two_levels result)}.
+    """
+    if len(records) != 2 or len(p_in_dbm) != 2:
+        raise MeasureError("two-tone: need records and input powers at exactly two levels")
+    f1, f2 = f_if
+    if not 0 < f1 < f2:
+        raise MeasureError(f"two-tone: IF tones {f1!r}, {f2!r} must be positive and rising")
+    freqs = {"f1": f1, "f2": f2, "im_low": 2 * f1 - f2, "im_high": 2 * f2 - f1}
+    if freqs["im_low"] <= 0:
+        raise MeasureError("two-tone: the lower third-order product falls at or below DC")
+    level = []
+    for t, v in records:
+        t, v = _record(t, v, "two-tone")
+        level.append({k: 20 * math.log10(max(abs(_tone(t, v, f, t0, t1)), 1e-300))
+                      for k, f in freqs.items()})
+    sides = {}
+    for side, fund, im3 in (("lower", "f1", "im_low"), ("upper", "f2", "im_high")):
+        sides[side] = iip3_from_two_levels(p_in_dbm, (level[0][fund], level[1][fund]),
+                                           (level[0][im3], level[1][im3]), tol_im3=tol_im3)
+    worst = min(sides, key=lambda s: min(sides[s]["iip3_each_dbm"]))
+    return {"iip3_dbm": min(sides[worst]["iip3_each_dbm"]), "side": worst, **sides}
+
+
+# ---------------------------------------------------------------- duty cycling
+# Power-down edges, precharge pulses, settling against a given final, sleep current (duty bench).
+
+
+def level_crossings(t, x, level):
+    """Times at which x crosses `level`, by linear interpolation: (rising, falling) arrays.
+
+    A sample equal to the level counts as above it: a rising crossing lies where x goes from
+    below to at-or-above, a falling one where it goes from at-or-above to below.
+    """
+    t, x = _record(t, x, "crossings")
+    above = x >= level
+    i = np.nonzero(above[1:] != above[:-1])[0]
+    tc = t[i] + (level - x[i]) / (x[i + 1] - x[i]) * (t[i + 1] - t[i])
+    up = above[i + 1]
+    return tc[up], tc[~up]
+
+
+def match_edges(found, planned, tol, what="edges"):
+    """The found crossing times, one for each planned time and within tol of it, in planned order.
+
+    Raises when a planned edge has no crossing within tol (a missing or late edge), or when the
+    counts differ (an extra edge, a glitch).
+    """
+    found = np.sort(np.asarray(found, dtype=float))
+    planned = np.asarray(planned, dtype=float)
+    if not (tol > 0 and np.all(np.isfinite(found)) and np.all(np.isfinite(planned))):
+        raise MeasureError(f"{what}: tolerance must be positive and times finite")
+    out = []
+    for p in planned:
+        near = found[np.abs(found - p) <= tol]
+        if near.size != 1:
+            raise MeasureError(f"{what}: {near.size} crossings within {tol:.3g} s of the planned "
+                               f"{p:.6g} s (found {found.size} in all, planned {planned.size})")
+        out.append(near[0])
+    if found.size != planned.size:
+        raise MeasureError(f"{what}: {found.size} crossings, planned {planned.size}")
+    return np.array(out)
+
+
+def pulses(t, x, level):
+    """High pulses of x at `level`: (starts, ends), start = rising crossing, end = falling.
+
+    x must start and end below the level (every pulse whole inside the record).
+    """
+    t, x = _record(t, x, "pulses")
+    if x[0] >= level or x[-1] >= level:
+        raise MeasureError(f"pulses: record starts or ends at or above {level:.6g}: a pulse is cut")
+    rise, fall = level_crossings(t, x, level)
+    if rise.size != fall.size or np.any(fall < rise):  # alternation follows from the above
+        raise MeasureError("pulses: rising and falling crossings do not pair up")
+    return rise, fall
+
+
+def pulses_after(starts, ends, edges, within, what="pulses"):
+    """For each edge time, the one pulse starting in [edge, edge + within]: (starts, ends) in
+    edge order. Raises when an edge has none or several, or when a pulse follows no edge."""
+    starts, ends, edges = (np.asarray(a, dtype=float) for a in (starts, ends, edges))
+    if starts.shape != ends.shape or not within > 0:
+        raise MeasureError(f"{what}: {starts.size} starts and {ends.size} ends, window {within!r}")
+    pick = []
+    for e in edges:
+        k = np.nonzero((starts >= e) & (starts <= e + within))[0]
+        if k.size != 1:
+            raise MeasureError(f"{what}: {k.size} pulses start within {within:.3g} s after the edge at {e:.6g} s")
+        pick.append(k[0])
+    if len(set(pick)) != starts.size:
+        stray = sorted(set(range(starts.size)) - set(pick))
+        raise MeasureError(f"{what}: {len(stray)} pulse(s) follow no edge, first at {starts[stray[0]]:.6g} s")
+    return starts[pick], ends[pick]
+
+
+def settled_final(t, x, t0, t1, band, what="final"):
+    """Time-weighted mean of x over [t0, t1], which must stay within band * |mean| of it there."""
+    t, x = _record(t, x, what)
+    final = _mean(t, x, t0, t1, what)
+    if final == 0:
+        raise MeasureError(f"{what}: final value is 0, a relative band is undefined")
+    _, xs = _slice(t, x, t0, t1, what)
+    worst = np.max(np.abs(xs - final))
+    if worst > band * abs(final):
+        raise MeasureError(f"{what}: moves {worst:.4g} from its mean {final:.6g} over "
+                           f"[{t0:.6g}, {t1:.6g}] s, more than {band:.0%}: not settled")
+    return final
+
+
+def settle_after(t, x, final, band, t_edge, t_end, what="settle"):
+    """Time from t_edge after which x stays within band * |final| of `final` up to t_end, s.
+
+    0 if x is inside the band all through [t_edge, t_end]. Raises when x is outside the band at
+    t_end: it has not settled within the window.
+    """
+    t, x = _record(t, x, what)
+    if not (math.isfinite(final) and final != 0 and band > 0):
+        raise MeasureError(f"{what}: final {final!r} and band {band!r} must be finite and non-zero")
+    ts, xs = _slice(t, x, t_edge, t_end, what)
+    tol = band * abs(final)
+    dev = xs - final
+    if abs(dev[-1]) > tol:
+        raise MeasureError(f"{what}: {xs[-1]:.6g} at {t_end:.6g} s, outside {band:.0%} of its final "
+                           f"{final:.6g}: not settled")
+    out = np.nonzero(np.abs(dev) > tol)[0]
+    if out.size == 0:
+        return 0.0
+    i = out[-1]  # last point outside; the next one is inside
+    edge = math.copysign(tol, dev[i])
+    return float(ts[i] + (edge - dev[i]) / (dev[i + 1] - dev[i]) * (ts[i + 1] - ts[i]) - t_edge)
+
+
+def sleep_mean(t, x, t_rise, t_fall, after=500e-9, guard=0.0):
+    """Mean of x over a sleep, by one rule for every sleep length: from min(after, half the
+    sleep) after the PD rise at t_rise until `guard` before the PD fall at t_fall."""
+    start, stop = t_rise + min(after, (t_fall - t_rise) / 2), t_fall - guard
+    if not (t_fall > t_rise and guard >= 0 and stop > start):
+        raise MeasureError(f"sleep mean: no window from rise {t_rise!r} to fall {t_fall!r} less {guard!r}")
+    t, x = _record(t, x, "sleep mean")
+    return _mean(t, x, start, stop, "sleep mean")
+
+
+def time_to_reach(t, x, t0, level):
+    """Time from t0 until x first reaches `level` from below, s; 0 if it is there at t0."""
+    t, x = _record(t, x, "time to reach")
+    ts, xs = _slice(t, x, t0, t[-1], "time to reach")
+    if xs[0] >= level:
+        return 0.0
+    return crossing_time(ts, xs, level) - t0
+
+
+def pick_worst(figures, worst="max"):
+    """(name, value) of the largest (worst="max") or smallest ("min") of {name: value}."""
+    if worst not in ("max", "min"):
+        raise MeasureError(f"pick worst: worst must be 'max' or 'min', not {worst!r}")
+    if not figures:
+        raise MeasureError("pick worst: no figures")
+    for name, v in figures.items():
+        if not (isinstance(v, (int, float)) and math.isfinite(v)):
+            raise MeasureError(f"pick worst: {name} = {v!r} is not a finite number")
+    name = (max if worst == "max" else min)(figures, key=figures.get)
+    return name, figures[name]

@@ -296,3 +296,302 @@ def test_two_tone_numbers():
     assert r["iip3_dbm"] == pytest.approx(-10.0) and r["slope_im3"] == pytest.approx(3.0)
     with pytest.raises(MeasureError, match="slopes"):
         m.iip3_from_two_levels((-40.0, -30.0), (-30.0, -20.0), (-90.0, -70.0))
+
+
+def _two_tone_if(p_dbm, k_low, k_high, im3_power=3, seed=1):
+    """IF record of a cubic down-converter whose IIP3 is 0 dBm on both sides before the scale
+    factors k_low, k_high on its lower and upper third-order products (gain 2, tones at 95 and
+    105 MHz, products at 85 and 115 MHz); im3_power is the products' growth with the tone EMF."""
+    a = math.sqrt(8 * 100.0 * 10 ** (p_dbm / 10) * 1e-3)  # peak EMF of one tone
+    a_ip3 = math.sqrt(8 * 100.0 * 1e-3)  # peak EMF at 0 dBm
+    im3 = a * (a / a_ip3) ** (im3_power - 1)  # equals a at the intercept
+    t = uneven_time(300e-9, 0.01e-9, seed)  # steps like the bench's (10 ps at most)
+    w = 2 * np.pi * t
+    v = 2 * (a * (np.cos(w * 95e6) + np.cos(w * 105e6))
+             + im3 * (k_low * np.cos(w * 85e6 + 0.3) + k_high * np.cos(w * 115e6 - 0.7)))
+    return t, v
+
+
+@pytest.mark.parametrize("k_low, k_high, side, expect", [(1.0, 2.0, "upper", -3.01), (2.0, 1.0, "lower", -3.01),
+                                                         (1.0, 1.0, None, 0.0)])
+def test_two_tone_iip3_known_cubic(k_low, k_high, side, expect):
+    # IM3 twice as large on one side is 6 dB more IM3, 3 dB less IIP3: the worse side wins, in both orders.
+    recs = [_two_tone_if(p, k_low, k_high, seed=i) for i, p in enumerate((-36.0, -30.0))]
+    r = m.two_tone_iip3(recs, (-36.0, -30.0))
+    assert r["iip3_dbm"] == pytest.approx(expect, abs=0.02)
+    if side:
+        assert r["side"] == side
+    assert r["lower"]["slope_im3"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_two_tone_iip3_bad_inputs_raise():
+    recs = [_two_tone_if(p, 1.0, 1.0, im3_power=2, seed=i) for i, p in enumerate((-36.0, -30.0))]
+    with pytest.raises(MeasureError, match="slopes"):  # products rising 2 dB/dB: not third order
+        m.two_tone_iip3(recs, (-36.0, -30.0))
+    good = [_two_tone_if(p, 1.0, 1.0, seed=i) for i, p in enumerate((-36.0, -30.0))]
+    with pytest.raises(MeasureError):
+        m.two_tone_iip3(good[:1], (-36.0,))
+    with pytest.raises(MeasureError):  # the levels given in the wrong order
+        m.two_tone_iip3(good, (-30.0, -36.0))
+    t, v = good[1]
+    v = v.copy()
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        m.two_tone_iip3([good[0], (t, v)], (-36.0, -30.0))
+    with pytest.raises(MeasureError, match="whole"):  # a window of no whole number of periods
+        m.two_tone_iip3(good, (-36.0, -30.0), t0=100e-9, t1=295e-9)
+
+
+# ---------------------------------------------------------------- duty cycling
+
+
+def test_level_crossings_sine_known_answer():
+    """sin(2 pi f t) crosses 0.5 upward at t = (1/12 + k) / f and downward at (5/12 + k) / f."""
+    t = uneven_time(40e-9, 5e-12, seed=4)
+    up, down = m.level_crossings(t, np.sin(2 * np.pi * F_IF * t), 0.5)
+    assert np.allclose(up, (np.arange(4) + 1 / 12) * T_IF, atol=1e-13)
+    assert np.allclose(down, (np.arange(4) + 5 / 12) * T_IF, atol=1e-13)  # not swapped with up
+    with pytest.raises(MeasureError, match="NaN"):
+        m.level_crossings(t, np.where(t > 20e-9, np.nan, t), 0.5)
+
+
+def trapezoids(t, spans, edge=0.5e-9, high=1.2):
+    """0 V with a trapezoid pulse for each (start, end) of its 50% crossings, edges of `edge`."""
+    x = np.zeros_like(t)
+    for a, b in spans:
+        x += high * np.clip((t - a) / edge + 0.5, 0, 1) * np.clip((b - t) / edge + 0.5, 0, 1)
+    return x
+
+
+SPANS = [(100e-9, 141e-9), (400e-9, 477e-9), (700e-9, 753e-9)]  # widths 41, 77, 53 ns
+
+
+def test_pulses_known_widths_and_their_edges():
+    t = uneven_time(1e-6, 0.02e-9, seed=5)  # steps well under the edges: crossings on the ramps
+    start, end = m.pulses(t, trapezoids(t, SPANS), 0.6)
+    assert np.allclose(end - start, [41e-9, 77e-9, 53e-9], atol=1e-13)
+    s, e = m.pulses_after(start, end, [99.5e-9, 699.5e-9, 399.5e-9], 5e-9)  # edges in any order
+    assert np.allclose(e - s, [41e-9, 53e-9, 77e-9], atol=1e-13)
+    with pytest.raises(MeasureError, match="0 pulses"):  # an edge with no pulse after it
+        m.pulses_after(start, end, [99.5e-9, 399.5e-9, 699.5e-9, 900e-9], 5e-9)
+    with pytest.raises(MeasureError, match="follow no edge"):  # a stray pulse
+        m.pulses_after(start, end, [99.5e-9, 399.5e-9], 5e-9)
+    with pytest.raises(MeasureError, match="cut"):  # high at the end of the record
+        m.pulses(t, trapezoids(t, SPANS + [(990e-9, 1.1e-6)]), 0.6)
+
+
+def test_match_edges_missing_extra_or_late():
+    found = [100.5e-9, 2200.5e-9, 2220.6e-9]
+    assert np.allclose(m.match_edges(found, [100.5e-9, 2220.5e-9, 2200.5e-9], 1e-9),
+                       [100.5e-9, 2220.6e-9, 2200.5e-9])  # in planned order
+    with pytest.raises(MeasureError, match="0 crossings"):  # a missing edge
+        m.match_edges(found[:2], [100.5e-9, 2200.5e-9, 2220.5e-9], 1e-9)
+    with pytest.raises(MeasureError, match="planned 2"):  # an extra edge
+        m.match_edges(found, [100.5e-9, 2200.5e-9], 1e-9)
+    with pytest.raises(MeasureError, match="0 crossings"):  # 3 ns late
+        m.match_edges([100.5e-9, 2203.5e-9], [100.5e-9, 2200.5e-9], 1e-9)
+
+
+T_FALL, TAU_W = 1e-6, 60e-9  # a PD fall and the wake's time constant
+
+
+def wake_rise(t, final, start, tau):
+    """`start` until T_FALL, then an exponential approach to `final` with time constant tau."""
+    x = np.clip(t - T_FALL, 0, None)
+    return final + (start - final) * np.exp(-x / tau)
+
+
+def test_settle_after_exponential_from_below_and_above():
+    t = uneven_time(3e-6, 1e-9, seed=6)
+    rising = wake_rise(t, 6e-3, 0.0, TAU_W)  # supply current from 0: |dev| = e^(-x/tau) of 100 %
+    assert m.settle_after(t, rising, 6e-3, 0.02, T_FALL, 2.5e-6) == pytest.approx(TAU_W * math.log(50), rel=2e-3)
+    falling = wake_rise(t, 0.86, 1.2, TAU_W)  # IF common mode from VDD: 0.34 V of 0.86 V
+    expect = TAU_W * math.log(0.34 / (0.02 * 0.86))
+    assert m.settle_after(t, falling, 0.86, 0.02, T_FALL, 2.5e-6) == pytest.approx(expect, rel=2e-3)
+    assert m.settle_after(t, rising, 6e-3, 0.02, 2e-6, 2.5e-6) == 0.0  # inside all through
+    with pytest.raises(MeasureError, match="not settled"):  # final 3% off: outside at the end
+        m.settle_after(t, rising, 6e-3 * 1.03, 0.02, T_FALL, 2.5e-6)
+    with pytest.raises(MeasureError, match="not settled"):  # window ends too early
+        m.settle_after(t, rising, 6e-3, 0.02, T_FALL, T_FALL + 2 * TAU_W)
+    with pytest.raises(MeasureError, match="NaN"):
+        m.settle_after(t, np.where(t > 2e-6, np.nan, rising), 6e-3, 0.02, T_FALL, 2.5e-6)
+
+
+def test_settled_final_mean_and_unsettled():
+    t = uneven_time(3e-6, 1e-9, seed=7)
+    x = wake_rise(t, 6e-3, 0.0, TAU_W) + 50e-6 * np.sin(2 * np.pi * 37e6 * t)
+    assert m.settled_final(t, x, 2e-6, 2.5e-6, 0.02) == pytest.approx(6e-3, rel=1e-3)
+    slow = wake_rise(t, 6e-3, 0.0, 400e-9)  # 1.5 us after the edge, still 2.2 % short
+    with pytest.raises(MeasureError, match="not settled"):
+        m.settled_final(t, slow, 2e-6, 2.5e-6, 0.02)
+
+
+def test_sleep_mean_rule_known_answer():
+    """Leakage 20 nA plus a decay of 5 uA, tau 4 ns, from the PD rise at 1 us: the mean is exact."""
+    t = uneven_time(3e-6, 0.05e-9, seed=8)
+    tau, rise = 4e-9, 1e-6
+    x = 20e-9 + 5e-6 * np.exp(-np.clip(t - rise, 0, None) / tau)
+
+    def exact(a, b):  # mean over [rise + a, rise + b]
+        return 20e-9 + 5e-6 * tau * (math.exp(-a / tau) - math.exp(-b / tau)) / (b - a)
+
+    # 20 ns sleep: its second half, 10 to 20 ns (to 19 ns with a 1 ns guard)
+    assert m.sleep_mean(t, x, rise, rise + 20e-9) == pytest.approx(exact(10e-9, 20e-9), rel=1e-3)
+    assert m.sleep_mean(t, x, rise, rise + 20e-9, guard=1e-9) == pytest.approx(exact(10e-9, 19e-9), rel=1e-3)
+    # a long sleep: from 500 ns after the rise, as the pd bench
+    assert m.sleep_mean(t, x, rise, rise + 1.5e-6) == pytest.approx(exact(500e-9, 1.5e-6), rel=1e-6)
+    with pytest.raises(MeasureError, match="no window"):
+        m.sleep_mean(t, x, rise, rise - 1e-9)
+    with pytest.raises(MeasureError, match="inside"):  # past the end of the record
+        m.sleep_mean(t, x, 2.5e-6, 3.5e-6)
+
+
+def test_time_to_reach_known_answer():
+    t = uneven_time(3e-6, 0.5e-9, seed=9)
+    x = wake_rise(t, 0.61, 0.0, 40e-9)  # vbn-like: 90 % at tau ln 10
+    assert m.time_to_reach(t, x, T_FALL, 0.9 * 0.61) == pytest.approx(40e-9 * math.log(10), rel=1e-3)
+    assert m.time_to_reach(t, x, 2e-6, 0.9 * 0.61) == 0.0  # there already
+    with pytest.raises(MeasureError, match="never"):
+        m.time_to_reach(t, x, T_FALL, 0.7)
+
+
+@pytest.mark.parametrize("order", [["a", "b", "c"], ["c", "b", "a"]])
+def test_pick_worst_both_orders(order):
+    values = {"a": 0.16, "b": 0.21, "c": 0.15}
+    figures = {k: values[k] for k in order}
+    assert m.pick_worst(figures, "max") == ("b", 0.21)
+    assert m.pick_worst(figures, "min") == ("c", 0.15)
+
+
+def test_pick_worst_bad_input():
+    for bad in [{}, {"a": 1.0, "b": float("nan")}, {"a": None}]:
+        with pytest.raises(MeasureError):
+            m.pick_worst(bad)
+    with pytest.raises(MeasureError):
+        m.pick_worst({"a": 1.0}, "worst")
+
+
+# ---------------------------------------------------------------- duty bench's post script
+
+
+def _duty_post():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("duty_post", Path(__file__).parents[1] / "benches" / "duty.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+DUTY = _duty_post()
+NS = 1e-9
+VDD, F_IDD, F_CM = 1.2, 6e-3, 0.86
+# per wake case: supply-current and common-mode time constants, pre's width (s); per sleep: its current (A)
+DUTY_TAU = {"long": (60, 60), "s20": (75, 75), "s100": (50, 50), "s300": (70, 105), "cut": (60, 60), "rearm": (65, 65)}
+DUTY_WIDTH = {"long": 53, "s20": 41, "s100": 77, "s300": 60, "rearm": 45}
+DUTY_SLEEP = {"long": 10e-9, "s20": 2.5e-6, "s100": 70e-9, "s300": 30e-9, "precut": 3.1e-6, "rearm": 15e-9}
+
+
+def duty_record(folder, tau=None, width=None, sleep_i=None, drop_fall=None, flat=False,
+                log="No. of Data Rows : 1\n"):
+    """A duty.dat (and run.log) in `folder` with the deck's schedule and known answers: in each
+    wake the supply current and IF common mode approach their finals exponentially from the
+    sleep's levels, pre pulses for its case's width (2 ns edges) after PD's crossing (in the cut
+    wake until 0.6 ns after PD's rise, unless a width is given for it), and vbn and ga rise with
+    30 and 40 ns time constants. tau, width and sleep_i override DUTY_TAU, DUTY_WIDTH, DUTY_SLEEP."""
+    tau, width = {**DUTY_TAU, **(tau or {})}, {**DUTY_WIDTH, **(width or {})}
+    sleep_i = {**DUTY_SLEEP, **(sleep_i or {})}
+    t = np.linspace(0, DUTY.T_END, round(DUTY.T_END / (0.5 * NS)) + 1)
+    pd = np.full_like(t, VDD)
+    idd, cm = np.full_like(t, sleep_i["long"]), np.full_like(t, VDD)
+    vbn, ga, pre = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    for k, (case, sleep, fall, rise) in enumerate(DUTY.SCHEDULE):
+        if case != drop_fall:
+            pd -= VDD * np.clip((t - fall) / NS, 0, 1)
+        if rise:
+            pd += VDD * np.clip((t - rise) / NS, 0, 1)
+        tf, tr = fall + 0.5 * NS, (rise + 0.5 * NS if rise else 2 * DUTY.T_END)
+        awake, x = (t >= tf) & (t < tr), t - tf
+        ti, tv = tau[case][0] * NS, tau[case][1] * NS
+        idd = np.where(awake, F_IDD + (sleep_i[sleep] - F_IDD) * np.exp(-x / ti), idd)
+        cm = np.where(awake, F_CM + (VDD - F_CM) * np.exp(-x / tv), cm)
+        vbn = np.where(awake, 0.61 * (1 - np.exp(-x / 30e-9)), vbn)
+        ga = np.where(awake, 0.61 * (1 - np.exp(-x / 40e-9)), ga)
+        nxt = DUTY.SCHEDULE[k + 1][1] if k + 1 < len(DUTY.SCHEDULE) else None
+        if nxt:
+            idd = np.where(t >= tr, sleep_i[nxt], idd)
+            cm = np.where(t >= tr, VDD, cm)
+        end = tr + 0.6 * NS if case == "cut" and case not in width else tf + 1 * NS + width[case] * NS
+        pre += trapezoids(t, [(tf + 1 * NS, end)], edge=2e-9, high=VDD)
+    ga_name = "v(xdut.xgm_ga)" if flat else "v(xdut.xgm.ga)"
+    names = ["time", "i(vdd)", "v(pd)", "v(ifp)", "v(ifn)", "v(xdut.pre)", "v(xdut.vbn)", ga_name]
+    cols = [t, -idd, pd, cm + 0.01, cm - 0.01, pre, vbn, ga]
+    folder.mkdir(exist_ok=True)
+    np.savetxt(folder / "duty.dat", np.column_stack(cols), fmt="%.12e", header=" ".join(names), comments="")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    return folder
+
+
+def duty_figures(folder, capsys):
+    DUTY.main(folder, VDD)
+    out = capsys.readouterr().out
+    return {k.strip(): float(v) for k, v in (line.split("=") for line in out.splitlines())}
+
+
+def duty_settle_ns(case, sleep):
+    ti, tv = DUTY_TAU[case]
+    return max(ti * math.log((F_IDD - DUTY_SLEEP[sleep]) / (0.02 * F_IDD)), tv * math.log((VDD - F_CM) / (0.02 * F_CM)))
+
+
+@pytest.mark.parametrize("flat", [False, True])  # schematic or extracted (flattened) column names
+def test_duty_post_known_answers(tmp_path, capsys, flat):
+    f = duty_figures(duty_record(tmp_path / "run", flat=flat), capsys)
+    for case, sleep in [("long", "long"), ("s20", "s20"), ("s100", "s100"), ("s300", "s300"), ("rearm", "rearm")]:
+        assert f[f"settle_{case}_us"] * 1e3 == pytest.approx(duty_settle_ns(case, sleep), rel=1e-3), case
+        assert f[f"pulse_{case}_ns"] == pytest.approx(DUTY_WIDTH[case], abs=1e-3), case
+        assert f[f"t90_vbn_{case}_ns"] == pytest.approx(30 * math.log(10), rel=1e-3)
+        assert f[f"t90_ga_{case}_ns"] == pytest.approx(40 * math.log(10), rel=1e-3)
+    for sleep, i in DUTY_SLEEP.items():
+        assert f[f"sleep_{sleep}_ua"] == pytest.approx(i * 1e6, rel=1e-3, abs=1e-4), sleep
+    # worst picks: s300's common mode (105 ns) is slower than its current and than every other wake
+    assert f["settle_us"] * 1e3 == pytest.approx(duty_settle_ns("s300", "s300"), rel=1e-3)
+    assert f["sleep_idd_ua"] == pytest.approx(3.1, rel=1e-3)  # precut, not s20
+    assert (f["pulse_min_ns"], f["pulse_max_ns"]) == (pytest.approx(41, abs=1e-3), pytest.approx(77, abs=1e-3))
+    assert f["cut_pre_fall_ns"] == pytest.approx(0.6, abs=1e-3)
+    assert f["final_idd_ma"] == pytest.approx(6.0, rel=1e-4) and f["final_cm_v"] == pytest.approx(0.86, rel=1e-4)
+
+
+def test_duty_post_worst_first_in_order(tmp_path, capsys):
+    """The worst wake, sleep and pulses first in the schedule (long) this time: still picked."""
+    run = duty_record(tmp_path / "run", tau={"long": (100, 100), "s300": (70, 70)}, sleep_i={"long": 4e-6},
+                      width={"long": 35, "s20": 41, "s100": 50})
+    f = duty_figures(run, capsys)
+    assert f["settle_us"] * 1e3 == pytest.approx(100 * math.log((F_IDD - 4e-6) / (0.02 * F_IDD)), rel=1e-3)
+    assert f["sleep_idd_ua"] == pytest.approx(4.0, rel=1e-3)
+    assert (f["pulse_min_ns"], f["pulse_max_ns"]) == (pytest.approx(35, abs=1e-3), pytest.approx(60, abs=1e-3))
+
+
+@pytest.mark.parametrize("fault, match", [
+    (dict(log=None), "missing"),                                       # no run.log
+    (dict(log="Warning: Transient op started\n"), "operating point"),  # ngspice's fallback
+    (dict(drop_fall="s100"), "crossings"),                             # a missing PD edge
+    (dict(width={"long": 8000}), "pulses"),                            # pre high across later PD falls
+    (dict(width={"cut": 15}), "not made"),                             # pre over before PD's re-assertion
+    (dict(tau={"s20": (600, 600)}), "not settled"),                    # a wake still settling at its end
+    (dict(tau={"long": (400, 400)}), "final"),                         # the reference wake unsettled
+])
+def test_duty_post_bad_runs_fail(tmp_path, fault, match):
+    folder = duty_record(tmp_path / "run", **fault)
+    with pytest.raises(MeasureError, match=match):
+        DUTY.main(folder, VDD)
+
+
+def test_duty_post_garbled_file_or_no_supply(tmp_path):
+    folder = duty_record(tmp_path / "run")
+    lines = (folder / "duty.dat").read_text().splitlines()
+    lines[1000] = lines[1000].replace("e", "x", 1)
+    (folder / "duty.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="non-numeric"):
+        DUTY.main(folder, VDD)
+    with pytest.raises(MeasureError, match="supply voltage"):
+        DUTY.main(duty_record(tmp_path / "ok"), float("nan"))

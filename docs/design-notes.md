@@ -116,3 +116,142 @@ but the devices under study.
     ss_hot for 4 um), and the stack has no spare volts at ss to cover that.
     State: open, in the pending list; the next step is a larger MNL whose current still tracks
     M1R over corners.
+
+## Wake-up and duty cycling (duty bench)
+
+Figures in this part come from the duty bench, run by `signoff sim` with its entries in the
+sign-off configuration (`duty --corner C` at tt, ss_cold, ss_hot and ff_hot), on the schematics:
+the whole mixer, LO and RF off, PD through 100 ohm with 1 ns edges; a long sleep, then wakes of
+1.5 us after sleeps of 20, 100 and 300 ns, and PD re-asserted 20 ns into the precharge pulse
+followed by a 1 us sleep and a last wake. Where marked "variant", a copy of the bench changed as
+said, outside the project.
+
+| duty figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| first circuit: worst wake to 2% of the settled supply current and IF common mode, us | 0.208 | 0.278 | 0.254 | 0.167 |
+| first circuit: worst sleep current, uA (the 20 ns sleep at every corner) | 2.51 | 1.94 | 7.42 | 8.08 |
+| first circuit: sleep current after the long sleep, uA | 0.0077 | 0.0001 | 0.013 | 0.50 |
+| first circuit: precharge pulse, least and most of five wakes, ns | 53.06, 53.10 | 76.85, 76.96 | 68.25, 68.27 | 41.05, 41.08 |
+| first circuit: RF gate ga at 90% of final after the long sleep, ns | 97 | 123 | 112 | 81 |
+| re-traded (item 16), full run: worst wake, us | 0.235 | 0.285 | 0.268 | 0.187 |
+| re-traded, full run: worst sleep current, uA (the 20 ns sleep) | 0.42 | 0.68 | 0.59 | 1.57 |
+| re-traded, full run: sleep current after the long sleep, uA | 0.0078 | 0.0001 | 0.012 | 0.50 |
+| re-traded, full run: precharge pulse, least and most, ns | 53.03, 53.14 | 76.86, 76.93 | 68.25, 68.27 | 41.01, 41.03 |
+| re-traded, full run: vbn and ga at 90% of final after the long sleep, ns | 95, 100 | 123, 129 | 110, 116 | 73, 77 |
+
+"Full run" is `signoff run signoff/hoplin.toml` of 2026-12-25 on the re-traded circuit (items 14
+to 17), with the switch-gate pull-downs of item 12.
+
+The bench's time-step ceiling is 0.25 ns: at 2 ns the pulse widths were 2.8 ns short and the
+20 ns sleep's current 20% low (tt). At 0.2 ns ngspice stopped with "timestep too small" at tt,
+about 53 ns after a PD fall as a precharge pulse ended (worst node: the bench reference's mirror
+diode); 0.25, 0.3 and 0.5 ns ran through at tt, and 0.25 ns at all four corners.
+
+12. **A 20 ns sleep draws 7.4 uA at ss_hot and 8.1 uA at ff_hot against 5 uA** (duty, row
+    duty_sleep: the mean from half the sleep to its end; 2.5 uA at tt, 1.9 uA at ss_cold; every
+    longer sleep stays under 0.7 uA).
+    Cause: PD pulls vlb and vbn to VSS at once, but not the switch gates glop and glon, which
+    follow vlb only through their 5 kohm LO-bias resistors with the 1 pF LO coupling capacitor
+    and the gates on them (about 6 ns), nor the RF gates, which follow vbn through Rb (about
+    22 ns). So the quad keeps conducting from the loads into xa, where M1 still pulls, until the
+    switch gates fall below threshold: the supply current stays above 5 uA for 9 to 14 ns after
+    PD rises (31 to 39 uA at 10 ns at the hot corners), most of the 20 ns sleep's second half.
+    Fix (made): an NMOS pull-down from each switch gate to VSS with its gate on pdi (1 um, beside
+    the LO-bias bypass gates in hoplin_quad, which now takes pdi). Variant first (the two
+    pull-downs added from the bench onto xdut.xquad.glop and glon): 0.15 uA at ss_hot and
+    0.92 uA at ff_hot for the 20 ns sleep, worst wake unchanged. With the fix in the circuit and
+    the IIP3 re-trade (items 14 to 17), full run `signoff run signoff/hoplin.toml` of 2026-12-25:
+    worst sleep 0.42 uA at tt to 1.57 uA at ff_hot (the 20 ns sleep), worst wake 0.19 to
+    0.28 us, precharge pulse 41.0 to 76.9 ns over the four corners (schematic).
+
+13. **The first 80 to 125 ns of a wake-up are the reference charging the RF coupling capacitors**
+    (first circuit; not a row failure: the wake row read 0.10 to 0.15 us). While pre is high, vbn and both RF
+    gates ga and gb form one node fed by the 50 uA reference alone, and the replica M1R takes
+    nothing until vbn nears its level, so the reference charges both 4 pF coupling capacitors and
+    the gates, about 8.6 pF, to vbn: 8.6 pF x 0.61 V / 50 uA = 105 ns at tt (91 ns at ff_hot with
+    vbn 0.53 V, 119 ns at ss_cold with 0.69 V). The duty bench prints the time from the PD fall
+    until vbn and ga reach 90% of final: ga 97 ns at tt, 123 at ss_cold, 112 at ss_hot, 81 at
+    ff_hot (vbn 71, 95, 82, 54 ns). After a 20 ns sleep the capacitors are still partly charged
+    (Rb x (Cc + Cgs) is about 22 ns) and ga takes only 44 to 53 ns. A weaker reference stretches
+    the wake-up in proportion: variant with the bench reference at 40 and 25 uA (tt), ga at 90%
+    in 115 and 169 ns, worst wake 0.24 and 0.33 us. The datasheet's wake-up section must say that
+    the wake-up time assumes the 50 uA reference.
+    On the re-traded circuit (full run; items 14 to 17) the same holds: ga at 90% in 100, 129,
+    116 and 77 ns at tt, ss_cold, ss_hot and ff_hot, and the wake row reads 0.11 to 0.18 us. With
+    Rb at 1 kohm the gates follow vbn down within a few ns of PD, so a 20 ns sleep leaves little
+    charge behind (ga at 90% in 73 to 103 ns after it).
+
+## The IIP3 re-trade (twotone, twotone_gm, conv, noise and bias benches)
+
+Figures in this part are from the schematics padded with the floorplan wire loads: the
+twotone bench (two tones at 1.895 and 1.905 GHz, -36 and -30 dBm a tone; the figure is the worse
+IM3 side at the worse level), the twotone_gm bench (the same tones with xa and xb held at their
+mean voltage with the LO running, so that the current into the holds is the Gm stage's alone),
+and conv, noise and bias, each by `signoff sim signoff/hoplin.toml BENCH --corner C`, or by the
+same command on a copy of the configuration pointing at changed copies of the cells outside the
+project ("variant"). The final figures are from the full run `signoff run signoff/hoplin.toml` of
+2026-12-25 at this commit.
+
+14. **Where the IM3 is made** (first circuit, tt). The whole mixer read -1.87 dBm (twotone), the
+    Gm stage held alone +6.4 dBm (twotone_gm): the RF pair makes a small part of the IM3, and the
+    rest is made where its current meets the quad and the load. Two variants split the rest:
+    - the IF held nearly still (20 pF on each IF pin, on top of a variant with I0 at 2.1 mA):
+      IIP3 rose from +0.7 to +2.3 dBm, so about half of the rest comes from the IF swing, which
+      takes the switches toward triode at their least Vds (0.21 to 0.24 V at ss);
+    - I0 raised from 1.2 to 1.8 and 2.1 mA with an ideal current into each IF pin (so that RL's
+      drop stayed): -1.87 to +0.12 and +0.74 dBm, with gain unchanged: the other half is the
+      RF current commutating on a quad current only 2.5 times its peak at -30 dBm a tone.
+    The IM3 of the lower side (85 MHz) read 1.5 dB worse than the upper: the even-order product
+    at the tones' 10 MHz difference, on the RF gates, whose impedance there is Rb (5 kohm),
+    remixed into it. Rb at 1 kohm evened the sides (+0.6 dB on the lower side, 0.14 dB of
+    gain); 100 pF on vbn instead did much less (+0.2 dB).
+
+15. **The volt budget at the slow corners, before and after** (bias and conv benches; the
+    mismatch spread from bias_mm, 24 samples at ss_cold). V(xa) at its LO-crossing minimum must
+    hold V(s1) + Vdsat(M1) + 0.1 V; the switches need 0.2 V; RL's drop is the IF common mode's
+    distance from VDD.
+
+    | volts at 1.08 V | ss_cold before | ss_cold after | ss_hot before | ss_hot after |
+    |---|---|---|---|---|
+    | RL drop (VDD less IF common mode) | about 0.35 | 0.33 | about 0.35 | 0.33 |
+    | least switch Vds over an LO cycle | 0.235 | 0.259 | 0.208 | 0.232 |
+    | V(xa) at its minimum | | 0.337 | | 0.377 |
+    | of which V(s1) + Vdsat(M1) | | 0.079 + 0.148 | | 0.078 + 0.176 |
+    | M1's margin, nominal | 0.104 | 0.110 | 0.114 | 0.123 |
+    | M1's margin, mean - 3 sigma (24 samples) | 0.072 | 0.089 | | |
+
+    The feeds freed the volts: with I0 at 2.0 mA, RL alone would drop 0.58 V; the feeds carry
+    half of I0, so RL drops 0.29 V at typical, and the switches gained 24 mV at both slow
+    corners while M1's margin gained 6 to 9 mV (vlb's diode MLB moved with the switches'
+    density). Nothing was spent from the stack: the IIP3 came from I0, Rb and the switches' size.
+
+16. **IIP3 below the plan's budget at ss_hot and at tt** (first circuit: -2.9 dBm at ss_cold,
+    -2.4 at ss_hot, -1.6 at tt in the review's deck; -1.87 at tt in the twotone bench). Three
+    recorded attempts, each at four corners (variants, then the circuit):
+    - Attempt 1: I0 from 1.2 to 2.0 mA (the replica ratio N from 24 to 40: M1 as 40 fingers of
+      6 um, M1R one such finger, bleed 1.0 mA in 40 fingers of 1.33 um), PMOS feeds of 0.8 mA
+      into each IF pin (L = 0.26 um, on a new bias level vbf), Rb 1 kohm, switches 60 um. IIP3
+      +0.22 (tt), -0.89 (ss_cold), -1.49 (ss_hot), +1.02 dBm (ff_hot); gain 5.38, 6.27, 4.89,
+      4.51 dB. ss_hot missed the -1 dBm budget.
+    - Attempt 2: the feeds at 1.0 mA, so that RL carries 1.0 mA and the switches get the volts.
+      IIP3 +0.20, -0.32, -0.81, +0.56 dBm: the -1 dBm budget met at every corner; gain 5.16,
+      6.14, 4.83, 4.10 dB: ff_hot missed the 4.5 dB gain budget. Variants of it at ss_hot: Rs
+      30 ohm in place of 25.6 gave the same -0.81 dBm for 0.55 dB less gain; vlb lowered 25 mV
+      gave -1.18 dBm and M1's margin 0.095 V.
+    - Attempt 3 (kept): the feeds at L = 0.5 um (40 fingers of 6 um; at 0.26 um their output
+      conductance shunted RL) and the switches 75 um (at 60 um the switching factor at ff_hot was
+      2.7 dB against 0.91 dB ideal). Full run: IIP3 +0.02 (tt), -0.15 (ss_cold), -0.79 (ss_hot),
+      -0.46 dBm (ff_hot); gain 5.46, 6.44, 5.15, 4.39 dB; NF 9.20, 8.07, 10.01, 10.13 dB.
+    State: the -1 dBm budget is met at every corner and the specification's -4 dBm with 3.2 dB to
+    spare; the +2 dBm at tt (twotone_iip3_budget_tt) and the 4.5 dB gain at ff_hot
+    (conv_gain_budget) stay pending with these figures. The held Gm stage reads +7.1 dBm (tt) and
+    +7.3 dBm (ss_hot) now (twotone_gm): what is left is the quad and the IF swing, and each
+    further dB there costs gain at ff_hot (bcs load resistors, hot devices), which is already
+    0.1 dB short.
+
+17. **What the feeds cost** (full run). NF at tt 7.95 to 9.20 dB (stretch 10 dB still met;
+    worst 10.13 dB at ff_hot against 13 and the plan's 11.5): the feeds' current noise lands
+    on the IF unconverted, and Rb at 1 kohm adds its share. IF offset at 3 sigma (24 samples,
+    tt) from -9.9/+10.0 to -10.0/+11.0 mV: the feeds' mismatch times RL. Supply power 7.41 to
+    7.71 mW at tt (a fifth bias branch, vbf, of 50 uA; M1 now 3.0 mA a side). Every one of 24
+    mismatch samples at ss_hot keeps 5.01 to 5.24 dB of gain (conv_mm).
