@@ -2,8 +2,8 @@
 
 The bench's source resistors are noiseless, so its inoise is the circuit's own; the source's
 4 k T0 R (T0 = 290 K, R = 100 ohm) is added here to make F_held. Each device's share of the output
-noise at 1.9 GHz is printed as share_<device> for the largest contributors (a fraction of the
-total output noise power, held switches).
+noise is the command bench noise_shares (benches/noise_shares.py): this script reads no device
+and no inner net, so it serves the schematic and the extracted netlist alike.
 
 Reads the tables that benches/noise.sp wrote in $SIGNOFF_DIR and prints nf_dsb_db, nf_held_db,
 nf_held_if_db (F_held at 100 MHz, not the figure), switch_factor_db (10 log10 of (A_eff/Gc)^2/2,
@@ -34,26 +34,6 @@ def one(folder, name, column, freq):
     return float(abs(d[column][0]))
 
 
-def shares(folder, top=8):
-    """The largest shares of the output noise power among the devices that the bench lists
-    (the RF pair, Rs, bleeds, Rb, switches, loads and the 10 kohm IF load); share_sum is the
-    part of the total that the listed devices make. The four instances of each RF device count
-    as one."""
-    d = measure.read_table(Path(folder) / "noise_dev.dat", need=["onoise_spectrum"])
-    total = float(d["onoise_spectrum"][0]) ** 2
-    found = {}
-    for name, value in d.items():
-        if name.startswith("onoise_") and name != "onoise_spectrum":
-            device = name[len("onoise_"):].replace(".nsg13_lv_nmos", "").replace(".nsg13_lv_pmos", "")
-            device = device.replace(".nr1", "").replace("n.xdut.", "").replace("r.xdut.", "").replace("xdut.", "")
-            # M1 and M2 are four instances each (xm1a..xm1d): their shares add up to one device.
-            device = re.sub(r"^(xgm\.xm[12])[a-d]$", r"\1", device)
-            found[device] = found.get(device, 0.0) + float(value[0]) ** 2 / total
-    if not found:
-        raise measure.MeasureError("noise_nrf.dat holds no device contributions")
-    return sorted(found.items(), key=lambda item: -item[1])[:top], sum(found.values())
-
-
 def main(folder):
     a_rf = one(folder, "noise_arf.dat", "mag(a_rf)", 1.9e9)  # held gain at 1.9 GHz, per volt of EMF
     z_rf = one(folder, "noise_zrf.dat", "mag(z_rf)", 1.9e9)
@@ -74,10 +54,6 @@ def main(folder):
     print(f"a_eff = {a_eff:.4f}")
     print(f"gc = {gc:.4f}")
     print(f"zout_ratio = {z_if / z_rf:.4f}")
-    top, covered = shares(folder)
-    for device, share in top:
-        print(f"share_{device.replace('.', '_')} = {share:.4f}")
-    print(f"share_sum = {covered:.4f}")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,11 @@
 *
 * One source makes the differential EMF: VRF drives erfp and ERFN copies it inverted onto erfn;
 * the EMF is 2 V(erfp). In the transient BRF adds the RF tone in series with VRF.
+*
+* The deck names no device, only nets (signoff respells inner nets such as xdut.xquad.glop for an
+* extracted netlist), so it runs on the schematic and on the extracted mixer alike. Each device's
+* share of the output noise is the command bench noise_shares (benches/noise_shares.py), which
+* finds the devices in the netlist and runs this deck's circuit with its own probes.
 
 .include ../cells/hoplin.spice
 .include fixture.spice
@@ -75,17 +80,8 @@ wrdata noise_zif.dat mag(z_if)
 alter @iz[acmag] = 0
 alter @vrf[acmag] = 0.5
 * held noise, referred to VRF (half the differential EMF)
-* with one point a summary: each device's output noise (onoise_<device>) for the shares
-noise v(ifp,ifn) vrf lin 1 1.9e9 1.9e9 1
+noise v(ifp,ifn) vrf lin 1 1.9e9 1.9e9
 wrdata noise_nrf.dat inoise_spectrum onoise_spectrum
-wrdata noise_dev.dat onoise_spectrum onoise_n.xdut.xgm.xm1a.nsg13_lv_nmos onoise_n.xdut.xgm.xm1b.nsg13_lv_nmos
-+ onoise_n.xdut.xgm.xm1c.nsg13_lv_nmos onoise_n.xdut.xgm.xm1d.nsg13_lv_nmos onoise_n.xdut.xgm.xm2a.nsg13_lv_nmos
-+ onoise_n.xdut.xgm.xm2b.nsg13_lv_nmos onoise_n.xdut.xgm.xm2c.nsg13_lv_nmos onoise_n.xdut.xgm.xm2d.nsg13_lv_nmos
-+ onoise_n.xdut.xgm.xrsa.nr1 onoise_n.xdut.xgm.xrsb.nr1 onoise_n.xdut.xgm.xmp1.nsg13_lv_pmos
-+ onoise_n.xdut.xgm.xmp2.nsg13_lv_pmos onoise_n.xdut.xgm.xrba.nr1 onoise_n.xdut.xgm.xrbb.nr1
-+ onoise_n.xdut.xquad.xm3.nsg13_lv_nmos onoise_n.xdut.xquad.xm4.nsg13_lv_nmos
-+ onoise_n.xdut.xquad.xm5.nsg13_lv_nmos onoise_n.xdut.xquad.xm6.nsg13_lv_nmos
-+ onoise_n.xdut.xload.xrlp.nr1 onoise_n.xdut.xload.xrln.nr1 onoise_rif
 noise v(ifp,ifn) vrf lin 1 100e6 100e6
 wrdata noise_nif.dat inoise_spectrum onoise_spectrum
 * open the holds: the conversion gain of the same bench

@@ -251,7 +251,22 @@ project ("variant"). The final figures are from the full run `signoff run signof
 
 17. **What the feeds cost** (full run). NF at tt 7.95 to 9.20 dB (stretch 10 dB still met;
     worst 10.13 dB at ff_hot against 13 and the plan's 11.5): the feeds' current noise lands
-    on the IF unconverted, and Rb at 1 kohm adds its share. IF offset at 3 sigma (24 samples,
+    on the IF unconverted: they are the largest sources, 16% of the output noise each at tt,
+    before Rs (11% each), the bleeds (9%) and M1, M2 (8%) (noise_shares, tt); Rb at 1 kohm
+    makes 0.7% each. IF offset at 3 sigma (24 samples,
     tt) from -9.9/+10.0 to -10.0/+11.0 mV: the feeds' mismatch times RL. Supply power 7.41 to
     7.71 mW at tt (a fifth bias branch, vbf, of 50 uA; M1 now 3.0 mA a side). Every one of 24
     mismatch samples at ss_hot keeps 5.01 to 5.24 dB of gain (conv_mm).
+
+## Benches on the extracted netlist (design review T1)
+
+18. **A signed finger sum would have cancelled swapped fingers** (found while writing the
+    command benches bias, bias_mm and noise_shares, which find devices in the netlist by model
+    and terminal nets because extraction renumbers them and may swap a finger's drain and
+    source). Cause: the kit's MOS model treats the higher terminal as the drain, and its [ids] is
+    the current's magnitude, the same for a finger written either way round (ngspice, a forward
+    and a reversed 6 um finger both read +0.335 mA); an orientation factor of -1 on a swapped
+    finger would have subtracted it. Fix: the benches add [ids] over the fingers and give the sum
+    the sign of V(drain net) - V(source net); tests/test_netlist.py runs both polarities on the
+    kit model against the drain source's own current. On the schematic the command benches give
+    the plain decks' figures to the last digit at tt and ss_cold (bias, noise shares).
