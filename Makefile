@@ -20,3 +20,20 @@ signoff:
 
 ci:
 	bash .ci/run
+
+# The layout: layout/hoplin.py (klayout.db) writes build/gds/hoplin.gds.
+PYTHON_EXE ?= /opt/eda/bin/python3
+gds:
+	$(PYTHON_EXE) layout/hoplin.py
+
+# make crossings: each block's shortest bench once at the five crossings of the specification's
+# ranges (crossings/hoplin_crossings.toml), outside CI; every run in its own folder under
+# build/crossings, CROSSINGS_JOBS at once (at most 4); writes docs/crossings.md
+# (crossings/report.py) and fails while any figure there is missed or could not be judged.
+CROSSINGS_JOBS ?= 4
+
+.PHONY: crossings
+
+crossings:
+	$(PYTHON) crossings/run.py --jobs $(CROSSINGS_JOBS) --out build/crossings --command "make crossings CROSSINGS_JOBS=$(CROSSINGS_JOBS)"
+	$(PYTHON) crossings/report.py --out build/crossings --doc docs/crossings.md
