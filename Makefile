@@ -1,39 +1,51 @@
-# Hoplin: the main job, the tests and the sign-off.
-#   make mixer    conversion and noise benches at typical: gain, noise figure and power (schematic)
-#   make test     the measurement code's tests (the command that .ci/run calls)
-#   make signoff  the whole sign-off run, every bench at every corner (minutes)
-#   make ci       what CI runs on a clean clone
+# Hoplin: the main job, the tests, the layout and the sign-off.
+#   make mixer       conversion and noise benches at typical: gain, noise figure and power
+#   make test        the measurement code's tests (the command that .ci/run calls)
+#   make gds         draws the whole mixer: layout/hoplin.py writes build/gds/hoplin.gds
+#   make signoff     the whole sign-off run of both configurations, every bench at every corner
+#                    on the extracted netlist (minutes; needs make gds first)
+#   make layout-png  docs/layout.png from build/gds/hoplin.gds (layout/png.py)
+#   make crossings   each block's shortest bench at the five crossings, outside CI
+#   make results     the README's results table from the last sign-off run of both configurations
+#                    (docs/results.py; RUN names that run in the README)
+#   make ci          what CI runs on a clean clone
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/hoplin.toml
 
-.PHONY: mixer test signoff ci
+.PHONY: mixer test gds signoff layout-png crossings results ci
 
-mixer:
+mixer: gds
 	signoff sim $(CONFIG) conv noise --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
-
-ci:
-	bash .ci/run
-
-# The layout: layout/hoplin.py (klayout.db) writes build/gds/hoplin.gds.
-PYTHON_EXE ?= /opt/eda/bin/python3
 gds:
 	$(PYTHON_EXE) layout/hoplin.py
 
-# make crossings: each block's shortest bench once at the five crossings of the specification's
-# ranges (crossings/hoplin_crossings.toml), outside CI; every run in its own folder under
-# build/crossings, CROSSINGS_JOBS at once (at most 4); writes docs/crossings.md
-# (crossings/report.py) and fails while any figure there is missed or could not be judged.
+signoff: gds
+	signoff run $(CONFIG)
+	signoff run signoff/hoplin_layout.toml
+
+layout-png: gds
+	$(PYTHON_EXE) layout/png.py build/gds/hoplin.gds docs/layout.png
+
+# Each block's shortest bench once at the five crossings of the specification's ranges
+# (crossings/hoplin_crossings.toml), outside CI; every run in its own folder under build/crossings,
+# CROSSINGS_JOBS at once (at most 4); writes docs/crossings.md (crossings/report.py) and fails while
+# any figure there is missed or could not be judged.
 CROSSINGS_JOBS ?= 4
 
-.PHONY: crossings
-
-crossings:
+crossings: gds
 	$(PYTHON) crossings/run.py --jobs $(CROSSINGS_JOBS) --out build/crossings --command "make crossings CROSSINGS_JOBS=$(CROSSINGS_JOBS)"
 	$(PYTHON) crossings/report.py --out build/crossings --doc docs/crossings.md
+
+RUN ?= the last `make signoff`
+
+results:
+	$(PYTHON) docs/results.py --run "$(RUN)" build/signoff/hoplin=extracted build/signoff/hoplin_layout=extracted
+
+ci:
+	bash .ci/run

@@ -1,7 +1,7 @@
 """Post script of the offset bench: the IF output offset of one mismatch sample, mV -> vos_mv.
 
 Reads offset.dat from $SIGNOFF_DIR (benches/offset.sp): the time-weighted mean of
-V(IFP) - V(IFN) over whole LO periods from 100 ns to 150 ns. signoff takes mean +/- 3 sigma over
+V(IFP) - V(IFN) over whole LO periods from 60 ns to 90 ns. signoff takes mean +/- 3 sigma over
 the samples.
 """
 
@@ -12,10 +12,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hoplin import measure  # noqa: E402
 
+T0, T1 = 60e-9, 90e-9  # settled: the mean moves under 0.004 mV after 60 ns (extracted, tt)
+
 
 def main(folder):
     d = measure.read_table(Path(folder) / "offset.dat", need=["time", "v(ifp)", "v(ifn)"])
-    vos = measure.window_mean(d["time"], d["v(ifp)"] - d["v(ifn)"], 100e-9, 1 / measure.F_LO, 150e-9)
+    t = d["time"]
+    if t[-1] < T1 * (1 - 1e-9):
+        raise measure.MeasureError(f"offset: the run ends at {t[-1] * 1e9:.1f} ns, before {T1 * 1e9:.0f} ns")
+    vos = measure.window_mean(t, d["v(ifp)"] - d["v(ifn)"], T0, 1 / measure.F_LO, T1)
     print(f"vos_mv = {vos * 1e3:.4f}")
 
 

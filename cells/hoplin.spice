@@ -6,9 +6,10 @@
 * rppd self-bias), hoplin_load (rppd loads and PMOS current feeds), hoplin_wake (PD buffers
 * and the level-seeking precharge one-shot). Top-level nets that benches use: vlb, xa, xb, vbn, vbp, vbf, pre, preb.
 *
-* Estimated wire loads (the kit's cparasitic), floorplan estimates until the mixer is drawn:
-* xa, xb +100 fF (RF pair to quad), IFP, IFN +150 fF (quad to load and pins); the switch gates'
-* +50 fF stand in hoplin_quad beside those inner nets.
+* Wiring: the mixer is drawn (layout/hoplin.py), so the estimated wire loads that stood here until
+* then (the kit's cparasitic: xa, xb +100 fF, IFP, IFN +150 fF, the switch gates +50 fF in
+* hoplin_quad) are gone, and every bench simulates the extracted netlist, whose wiring reads xa
+* 94 fF, xb 95 fF, the switch gates 50 and 52 fF, IFP 92 fF, IFN 91 fF (C-only extraction).
 
 .include hoplin_bias.spice
 .include hoplin_gm.spice
@@ -22,8 +23,4 @@ XBIAS ibias vbn vbp vlb vbf pdi pdb vdd vss hoplin_bias
 XGM rfp rfn xa xb vbn vbp pre preb vdd vss hoplin_gm
 XQUAD lop lon xa xb ifp ifn vlb pre preb pdi vdd vss hoplin_quad
 XLOAD ifp ifn vbf vdd vss hoplin_load
-XWXA xa vss cparasitic c=100f
-XWXB xb vss cparasitic c=100f
-XWIP ifp vss cparasitic c=150f
-XWIN ifn vss cparasitic c=150f
 .ends hoplin

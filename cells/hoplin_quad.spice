@@ -46,8 +46,4 @@ XM4 ifn glon xa vss sg13_lv_nmos w=75u l=0.13u ng=20 as=15.37p ad=14.25p ps=90.7
 XM5 ifp glon xb vss sg13_lv_nmos w=75u l=0.13u ng=20 as=15.37p ad=14.25p ps=90.7u pd=82.6u
 XM6 ifn glop xb vss sg13_lv_nmos w=75u l=0.13u ng=20 as=15.37p ad=14.25p ps=90.7u pd=82.6u
 
-* Estimated wire loads on the switch gates (floorplan estimate: the LO route to four gates).
-XWLP glop vss cparasitic c=50f
-XWLN glon vss cparasitic c=50f
-
 .ends hoplin_quad

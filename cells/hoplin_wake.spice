@@ -27,6 +27,8 @@
 *   76.85 .. 76.96 ns (ss_cold), the same within 0.11 ns after sleeps of 20, 100, 300 ns and long
 *   PD re-asserted 20 ns into the pulse: PD pin to pre low 0.40 (ff_hot) .. 0.57 (tt) ..
 *   0.85 (ss_hot) .. 0.89 ns (ss_cold)
+*   On the drawn mixer's extracted netlist (the same bench in the extracted sign-off run of
+*   2026-12-25) the pulse reads 45.3 (ff_hot) to 86.4 ns (ss_cold), 4 to 10 ns longer.
 *   No committed bench measures the pulse under mismatch or this block's own leakage.
 * Power-on with PD low: n1 starts at 0, so pre pulses once while VDD ramps. On a slow ramp n1
 *   follows VDD with a lag of only slope * tau (55 mV on a 1.2 V/us ramp, far below VH), so the

@@ -253,8 +253,9 @@ def write_doc(manifest, cfg, rows, cells, problems, doc, causes):
     L.append("")
     L.append(f"- Run: `{manifest['command']}`, started {manifest['started_utc']}, {len(manifest['runs'])} "
              f"bench runs, {manifest['jobs']} at once, {manifest['wall_seconds'] / 60:.1f} minutes in all.")
-    L.append("- Netlist: **schematic**: every figure below is the padded schematic's (sg13_lv transistors, the kit's")
-    L.append("  rppd and MIM, floorplan wire loads), from ngspice through `signoff sim` on the configuration")
+    L.append("- Netlist: **schematic**: every figure below is the schematic's (cells/ as at the run, by `signoff sim")
+    L.append("  --schematic`: sg13_lv transistors, the kit's rppd and MIM, and, in runs made before the mixer was drawn,")
+    L.append("  the floorplan wire loads), from ngspice on the configuration")
     L.append(f"  {CONFIG} (which includes the sign-off configuration); none is extracted or from a model.")
     L.append("- Why: the specification's \"Its check\" (last paragraph) asks each block's shortest bench to run")
     L.append("  once, outside CI, at the crossings of supply, temperature, process and passives that its ranges")

@@ -50,7 +50,7 @@ def crossings(config=ROOT / CONFIG):
 def run_one(corner, bench, out):
     folder = out / f"{corner}.{bench}"
     log = out / f"{corner}.{bench}.log"
-    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "-j", "1", "--out", str(folder)]
     t0 = time.monotonic()
     with open(log, "w") as f:
         f.write("$ " + shlex.join(cmd) + "\n")

@@ -1,0 +1,137 @@
+"""Writes the README's results table from a sign-off run: every row at every corner.
+
+    python3 docs/results.py --run "TEXT" [--readme README.md] CONFIG_RUN_DIR[=SOURCE] ...
+
+Each CONFIG_RUN_DIR is a folder that `signoff run` left (build/signoff/NAME): its report.json
+gives each row's state as signoff judged it, with the limit it printed, and spec/values.csv the
+figure at each corner or sample. SOURCE says where the figures come from ("extracted", "schematic").
+The table replaces what lies between the README's two marker lines; the first marker names this
+script and the run (--run). It judges nothing itself: the state column is signoff's.
+"""
+
+import argparse
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+BEGIN = "<!-- results table: made by docs/results.py"
+END = "<!-- end of results table -->"
+
+
+class ResultsError(Exception):
+    pass
+
+
+def fmt(x):
+    return f"{x:.4g}" if abs(x) >= 1e-3 or x == 0 else f"{x:.2e}"
+
+
+def load(run_dir):
+    run_dir = Path(run_dir)
+    try:
+        report = json.loads((run_dir / "report.json").read_text())
+        rows = list(csv.DictReader((run_dir / "spec" / "values.csv").read_text().splitlines()))
+    except (OSError, ValueError) as err:
+        raise ResultsError(f"{run_dir}: cannot read the run ({err})") from None
+    try:
+        items = report["checks"]["spec"]["items"]
+    except (KeyError, TypeError):
+        raise ResultsError(f"{run_dir}/report.json: no spec check") from None
+    need = {"row", "where", "value", "unit"}
+    if not rows or not need <= set(rows[0]):
+        raise ResultsError(f"{run_dir}/spec/values.csv: no rows, or not the columns {sorted(need)}")
+    return items, rows
+
+
+def cells(name, rows):
+    """{corner: text} for one row: a plain figure, '3-sigma a to b', or 'n samples a to b'."""
+    out, samples = {}, {}
+    for r in rows:
+        if r["row"] != name:
+            continue
+        try:
+            v = float(r["value"])
+        except ValueError:
+            raise ResultsError(f"values.csv: row {name} at {r['where']}: {r['value']!r} is no number") from None
+        where = r["where"]
+        corner = where.split(",")[0].split(" ")[0]
+        if corner not in CORNERS:
+            raise ResultsError(f"values.csv: row {name}: unknown corner in {where!r}")
+        if "3sigma" in where:
+            samples.setdefault((corner, "3-sigma"), []).append(v)
+        elif "sample" in where:
+            samples.setdefault((corner, "samples"), []).append(v)
+        else:
+            out[corner] = fmt(v)
+    for (corner, kind), vs in samples.items():
+        lo, hi = min(vs), max(vs)
+        out[corner] = (f"{fmt(lo)} to {fmt(hi)} (3 sigma)" if kind == "3-sigma"
+                       else f"{fmt(lo)} to {fmt(hi)} ({len(vs)} samples)")
+    return out
+
+
+def table(runs):
+    lines = ["| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | state |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for run_dir, source in runs:
+        items, rows = load(run_dir)
+        units = {r["row"]: r["unit"] for r in rows}
+        for it in items:
+            name, status, text = it.get("name"), it.get("status"), it.get("text", "")
+            if not name or status not in ("pass", "fail", "skip"):
+                raise ResultsError(f"{run_dir}/report.json: an item without a name or known status: {it}")
+            m = re.search(r"\((at (?:least|most)[^)]*)\)", text)
+            limit = m.group(1) if m else ""
+            c = cells(name, rows)
+            if status == "pass":
+                state = "met"
+            elif "pending" in it:
+                state = "missed: pending" if c else "not measured: pending"
+            else:
+                state = "FAILED"
+            lines.append(f"| {name} | {limit} | {units.get(name, '')} | "
+                         + " | ".join(c.get(k, "") for k in CORNERS) + f" | {source if c else ''} | {state} |")
+        for note in report_notes(run_dir):
+            m = re.match(r"stretch row (\w+), ([^:]+)(?:: (.*))?$", note)
+            if not m:
+                continue
+            name, said, text = m.group(1), m.group(2), m.group(3) or ""
+            lim = re.search(r"\((at (?:least|most)[^)]*)\)", text)
+            c = cells(name, rows)
+            lines.append(f"| {name} (stretch) | {lim.group(1) if lim else ''} | {units.get(name, '')} | "
+                         + " | ".join(c.get(k, "") for k in CORNERS) + f" | {source if c else ''} | {said} |")
+    return "\n".join(lines)
+
+
+def report_notes(run_dir):
+    report = json.loads((Path(run_dir) / "report.json").read_text())
+    return report["checks"]["spec"].get("notes", [])
+
+
+def main(argv):
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p.add_argument("runs", nargs="+", metavar="RUN_DIR[=SOURCE]")
+    p.add_argument("--run", required=True, help="the run that made the figures, as the README names it")
+    p.add_argument("--readme", default="README.md")
+    a = p.parse_args(argv)
+    runs = [(r.split("=", 1) + ["extracted"])[:2] for r in a.runs]
+    body = table(runs)
+    readme = Path(a.readme)
+    text = readme.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise ResultsError(f"{readme}: needs one '{BEGIN}' line and one '{END}' line after it")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    new = f"{head}{BEGIN} from {a.run} -->\n{body}\n{END}{tail}"
+    readme.write_text(new)
+    print(f"results.py: wrote {len(body.splitlines()) - 2} rows into {readme}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except ResultsError as err:
+        sys.exit(f"results.py: {err}")

@@ -1,0 +1,71 @@
+"""Tests of docs/results.py, which writes the README's results table from a sign-off run."""
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "docs"))
+
+import results  # noqa: E402
+
+
+def make_run(folder, items, values, notes=()):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps(
+        {"checks": {"spec": {"status": "open", "items": items, "notes": list(notes)}}}))
+    lines = ["row,where,value,unit,netlist"] + [",".join(v) for v in values]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def readme(tmp_path):
+    p = tmp_path / "README.md"
+    p.write_text(f"# x\n\n{results.BEGIN} -->\nstale line\n{results.END}\nafter\n")
+    return p
+
+
+def test_every_corner_in_its_column_and_signoffs_state(tmp_path):
+    run = tmp_path / "run"
+    make_run(run, [{"name": "gain", "status": "pass", "text": "4.0 dB (at least 3) at ff_hot"},
+                   {"name": "i0mm", "status": "fail", "text": "1.6 mA (at least 1.75) at ss_cold",
+                    "pending": "missed"}],
+             [("gain", "tt", "5.0", "dB", "c"), ("gain", "ss_cold", "6.0", "dB", "c"),
+              ("gain", "ss_hot", "4.5", "dB", "c"), ("gain", "ff_hot", "4.0", "dB", "c"),
+              ("i0mm", '"ss_cold, 3sigma of 24 samples"', "2.1", "mA", "c"),
+              ("i0mm", '"ss_cold, 3sigma of 24 samples"', "1.6", "mA", "c")],
+             notes=["stretch row nf_s, met: 9 dB (at most 10) at tt"])
+    p = readme(tmp_path)
+    results.main([f"{run}=extracted", "--run", "run A", "--readme", str(p)])
+    text = p.read_text()
+    assert "| gain | at least 3 | dB | 5 | 6 | 4.5 | 4 | extracted | met |" in text
+    assert "| i0mm | at least 1.75 | mA |  | 1.6 to 2.1 (3 sigma) |  |  | extracted | missed: pending |" in text
+    assert "| nf_s (stretch) | at most 10 |" in text
+    assert "from run A -->" in text and "stale line" not in text and text.endswith("after\n")
+
+
+def test_missing_or_garbled_run_fails(tmp_path):
+    p = readme(tmp_path)
+    with pytest.raises(results.ResultsError):
+        results.main([str(tmp_path / "nothing"), "--run", "x", "--readme", str(p)])
+    run = tmp_path / "run"
+    make_run(run, [{"name": "gain", "status": "pass", "text": "5 dB (at least 3) at tt"}],
+             [("gain", "tt", "five", "dB", "c")])
+    with pytest.raises(results.ResultsError):
+        results.main([str(run), "--run", "x", "--readme", str(p)])
+
+
+def test_unknown_corner_or_missing_markers_fail(tmp_path):
+    run = tmp_path / "run"
+    make_run(run, [{"name": "gain", "status": "pass", "text": "5 dB (at least 3) at tt"}],
+             [("gain", "fast_cold", "5", "dB", "c")])
+    p = readme(tmp_path)
+    with pytest.raises(results.ResultsError):
+        results.main([str(run), "--run", "x", "--readme", str(p)])
+    run2 = tmp_path / "run2"
+    make_run(run2, [{"name": "gain", "status": "pass", "text": "5 dB (at least 3) at tt"}],
+             [("gain", "tt", "5", "dB", "c")])
+    p.write_text("# no markers\n")
+    with pytest.raises(results.ResultsError):
+        results.main([str(run2), "--run", "x", "--readme", str(p)])

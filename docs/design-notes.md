@@ -270,3 +270,101 @@ project ("variant"). The final figures are from the full run `signoff run signof
     the sign of V(drain net) - V(source net); tests/test_netlist.py runs both polarities on the
     kit model against the drain source's own current. On the schematic the command benches give
     the plain decks' figures to the last digit at tt and ss_cold (bias, noise shares).
+
+## The drawn mixer (layout/hoplin.py, signoff/hoplin_layout.toml)
+
+Figures in this part are from the drawn mixer: DRC and LVS by `signoff run
+signoff/hoplin_layout.toml` (the kit's KLayout deck on one thread, Magic and netgen), wire
+capacitance from `signoff extract` (C only), gains from the conv bench on the extracted netlist,
+each on 2026-12-25; "variant" marks a copy of the script or of the extracted netlist changed as
+said, outside the project.
+
+19. **Magic's extraction ran for over 15 minutes without ending** (the core, first LVS attempts).
+    Cause: a Metal2 gap of 0.03 um, under the deck's spacing rule (M2.b), left by two helpers
+    drawing on one bar. Fix: the gap closed; since then every LVS run follows a clean DRC.
+
+20. **The kit's n-tap PCell (ntap1) drew nBuLay**, which the deck refused (NBL.c, NBL.d) in the
+    bleeds' and feeds' wells. Fix: the wells' ties are drawn (Activ, contacts and Metal1 inside
+    NWell, no pSD); two separate VDD wells 1.8 um apart (NW.b1) were merged into one.
+
+21. **Metal2 spacing at the vbf via** (M2.b, 0.20 um against 0.21 um, beside the first feed's gate
+    pad). Fix: the via moved 0.6 um left.
+
+22. **glon carried 7.9 fF more wiring than glop** (extracted, 57.7 against 49.8 fF): the VSS shield
+    under the IF straps sat 0.35 um from glon. An unequal gate load skews the switching of one
+    pair against the other. Fix: the shield narrowed to 0.5 um and moved 0.9 um off glon: 52.0
+    against 49.8 fF; the 2 fF left is glon's climb to the upper LO capacitor.
+
+23. **The IF straps read 98.5 and 93.5 fF, with 22.7 fF between them**: the vbf line ran below both
+    feed straps, nearer one. Fix: vbf runs between them: 90.9 fF each, 14.6 fF between.
+
+24. **Extraction took 0.27 to 0.37 dB of gain** against the padded schematic (conv, schematic
+    5.46, 6.44, 5.15, 4.39 dB; extracted 5.16 to 5.19, 6.19 to 6.22, 4.87 to 4.90, 4.02 to
+    4.05 dB at tt, ss_cold, ss_hot, ff_hot over the drawn versions). The wiring reads xa 94 fF,
+    xb 95 fF (100 budgeted), glop 50 fF, glon 52 fF (50), ifp 92 fF, ifn 91 fF (150), but the RF
+    gates ga and gb carry about 70 fF each that the schematic never budgeted, 26 fF of it the
+    52 um MIM's bottom plate. Variants at tt (the extracted capacitance removed net by net): ga
+    and gb +0.17 dB, xa and xb +0.14, the switch gates +0.08, IF +0.03, s1 and s2 0.00; the RF
+    MIMs flipped (bottom plate on the pin) +0.03 dB, and LVS then refuses the orientation. The
+    specification's 3 dB holds at every corner (conv_gain_drawn, 4.02 dB worst at ff_hot); the
+    plan's 4.5 dB, already short at ff_hot on the schematic, is further off.
+
+## Every bench on the extracted mixer (signoff/hoplin.toml with the layout key)
+
+Figures in this part are from the first full run on the extracted netlist, `signoff run
+signoff/hoplin.toml` of 2026-12-25 ("extracted run 1"), from copies of its run folders re-run
+with ngspice as said ("variant", outside the project), and from `signoff sim` on a faulted copy
+of the project.
+
+25. **The planted circuit fault went uncaught** (extracted run 1: "no item of spec:pd_current went
+    from pass to fail"; pd read 0.050 uA at tt on the faulted copy). Cause: the patch put MPS's gate
+    on VSS in cells/hoplin_bias.spice only, and the benches now simulate the netlist extracted from
+    the layout, which the patch left alone; the schematic serves LVS and nothing else. Fix: the
+    patch makes the same slip in layout/hoplin.py (MPS's gate drops to a VSS track added to the
+    replica row's channel) and the fault entry rebuilds the layout (make gds). On the faulted
+    copy: DRC clean and LVS matched (`signoff run signoff/hoplin_layout.toml --only drc,lvs`),
+    and pd at tt read 49.45 uA (`signoff sim signoff/hoplin.toml pd --corner tt`).
+
+26. **The mismatch spread fell on the extracted netlist, and the layout is not why.** Offset at
+    tt: mean -0.40 mV, sigma 2.85 mV (3-sigma -8.95 to +8.16 mV) against the schematic's
+    +0.5 mV and 3.5 mV (-10.0 to +11.0 mV, full run on the padded schematic). I0 sigma 0.074 mA
+    at tt and 0.067 mA at ss_cold, against 0.079 and 0.073 mA. M1's margin at ss_cold: mean
+    0.107 V, sigma 0.010 V, mean - 3 sigma 0.076 V against 0.089 V on the schematic.
+    Cause, read in the kit's mismatch models (sg13g2_moslv_mod_mismatch): each instance draws one
+    width error dw, one length error dl and one threshold error whose sigma scales with
+    1/sqrt(w l m). The schematic writes a 40-finger device as one instance, with one dl for all
+    its fingers; the extraction writes one instance a finger, each with its own draws. The
+    threshold term averages alike either way; the length term, large at l = 0.13 um, averages
+    down over the fingers on the extracted netlist, and the width term (absolute, on a 6 um
+    finger rather than 240 um) grows. So the spread moves with how the netlist is written, not
+    with the drawing. What the layout itself adds is measured without mismatch (offset0 bench,
+    row offset_systematic): -0.08 to -0.12 mV at the four corners.
+
+27. **The whole run took 50.6 minutes on 8 cores** (extracted run 1: the spec part 42 minutes,
+    the faults 8.5; CI must stay under 30). Cause: the extraction writes each finger as an
+    instance of its own, 404 MOS instances where the schematic has 110, and ngspice's time a step
+    follows the device count: conv at tt took 117 s on the extracted netlist and 27 s on the
+    schematic, and 35 s and 34 s for 50 ns with and without the 396 wiring capacitors (variants).
+    The time-step ceiling does not bind: the steps are set by the local error at reltol 1e-4
+    (variants at tt: wake at 25 ps instead of 15 ps took 884 s against 1001 s, pd at 40 ps instead
+    of 20 ps no less than before). Loosening it also costs accuracy where the figure is a small
+    product: the two-tone at 20 ps read -0.67 dBm against +0.19 dBm, IM3 slope 2.85 (variant);
+    at 5 ps +0.186 dBm, so 10 ps is converged. The bias bench's minima read 1.3 mV higher at
+    20 ps. Fix: no ceiling changed; runs shortened where a window shown settled allows, each
+    figure checked against the longer run's on the extracted netlist (extracted run 1's data):
+    - offset and offset0: 150 to 90 ns, mean from 60 to 90 ns (within 0.004 mV of 100 to 150 ns
+      at the four corners and in 13 mismatch samples);
+    - conv_mm: 200 to 110 ns, gain from 60 to 110 ns (0.0016 to 0.0026 dB above 100 to 200 ns at
+      tt, ss_cold and ff_hot); conv itself keeps 200 ns;
+    - pd: 100 ns active instead of 300 (the active current from 60 to 90 ns within 0.2% of 200 to
+      290 ns), the sleep still read from 500 ns after the edge as the specification defines.
+    Benches that could not be shortened: wake (the specification's 2 us after the edge), the
+    two-tone (below), bias (its figures still drift 0.2% between 40 and 100 ns).
+
+28. **The two-tone IIP3 depends on its window's start by up to 0.9 dB** (extracted run 1, tt; the
+    window is 200 ns, for the 5 MHz bins that the tones and IM3 need): from 40, 60, 80 and 100 ns
+    it reads -0.70, -0.43, +0.29 and +0.19 dBm with IM3 slopes 2.77, 2.83, 3.03, 3.00 (ss_hot:
+    -1.12, -0.96, -0.36, -0.64 dBm). The bias is still settling in the first 80 ns, and the
+    bench's slope check (3 +/- 0.3 dB/dB) passes every one of these windows, so it does not
+    catch this. The bench keeps its window from 100 ns; its settling beyond 100 ns is recorded
+    in the next item's run.
