@@ -1,13 +1,15 @@
 """Post script of the bias bench: I0 and the headroom of the RF pair and the switches.
 
-Reads bias.dat from $SIGNOFF_DIR (written by benches/bias.sp, or by the command bench
-benches/bias_cmd.py, which calls main() here) and the run's printed Vdsat of M1 (passed in by the
+Reads bias.dat from $SIGNOFF_DIR (written by the command bench benches/bias_cmd.py, which calls
+main() here) and the run's printed Vdsat of M1 (passed in by the
 deck through run.log's line 'm1_vdsat_v = ...'). The source of M1, an inner net of hoplin_gm, is
 read under either name: v(xdut.xgm.s1) in the schematic, v(xdut.xgm_s1) in an extracted netlist.
 Prints, over whole LO periods from 60 ns
 to 100 ns: i0_ma (the mean current of pair a, M3 + M4), i0b_ma (pair b), xa_min_v (the least of
 V(xa), V(xb): the LO-crossing minimum), m1_margin_v (xa_min_v - V(s1) - Vdsat(M1)) and
-sw_vds_min_v (the least, over the cycle, of the lower IF pin less the higher of xa, xb).
+sw_vds_min_v (the least, over the cycle, of the lower IF pin less the higher of xa, xb), and
+vos_mv, the mean of V(IFP) - V(IFN), which is the IF offset when the run carries a mismatch sample
+(the offset bench): the run is the offset's own, LO running and no RF.
 """
 
 import os
@@ -60,6 +62,7 @@ def main(folder):
     print(f"xa_min_v = {xa_min:.4f}")
     print(f"m1_margin_v = {xa_min - s1 - vdsat:.4f}")
     print(f"sw_vds_min_v = {float(np.min(sw[inside])):.4f}")
+    print(f"vos_mv = {measure.window_mean(t, d['v(ifp)'] - d['v(ifn)'], T0, period, T1) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Command bench bias (and bias_mm): the quad's current I0 and the RF pair's headroom, LO running.
+"""Command bench bias (and offset): the quad's current I0 and the RF pair's headroom, LO running.
 
 The project's own rows (the headroom budget of the plan): I0 per pair, M1's margin
 V(xa) - V(s1) - Vdsat(M1) at the LO-crossing minimum of V(xa), and the least switch Vds (min over
@@ -13,13 +13,18 @@ source xgm.s1, 40 fingers of 6 um; the bleed MP1 is drain xa, gate vbp. Every fi
 summed (a missing or extra finger fails). Vdsat is read on one finger of M1 (the first found): the
 fingers carry one current density, so one finger's vdss is M1's. It writes bias.sp into
 $SIGNOFF_DIR (the kit's corner header, the netlist, the fixture below), runs ngspice there (log
-run.log), and prints the .op lines and i0_ma, i0b_ma, xa_min_v, m1_margin_v, sw_vds_min_v. Any
-failure exits non-zero.
+run.log), and prints the .op lines and i0_ma, i0b_ma, xa_min_v, m1_margin_v, sw_vds_min_v and
+vos_mv (the mean differential IF voltage). Any failure exits non-zero.
 
     python3 benches/bias_cmd.py              the nominal run (bench bias); refuses mismatch models
-    python3 benches/bias_cmd.py --mismatch   one mismatch sample a run (bench bias_mm, a row with
-                                             samples): refuses a header without the kit's mismatch
-                                             models
+    python3 benches/bias_cmd.py --mismatch   one mismatch sample a run (bench offset: the locked
+                                             offset row reads its vos_mv, the bias mismatch rows
+                                             its I0 and margin): refuses a header without the kit's
+                                             mismatch models
+
+The offset row and the bias rows under mismatch share this run: the specification's offset bench
+(LO running at 600 mV peak, no RF, the RF ports on 50 ohm, PD low, the IF load) is this bench's
+stimulus exactly, so one LO-only transient a sample serves both.
 """
 
 import os
@@ -107,7 +112,7 @@ def check_header(header, mismatch):
     text = Path(header).read_text()
     has = bool(re.search(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+mos_\w+_mismatch\s*$", text))
     if mismatch and not has:
-        raise measure.MeasureError(f"{header}: no mismatch models: bias_mm runs one mismatch sample a run "
+        raise measure.MeasureError(f"{header}: no mismatch models: the offset bench runs one mismatch sample a run "
                                    "(its row needs samples)")
     if not mismatch and has:
         raise measure.MeasureError(f"{header}: mismatch models in the nominal bias bench")

@@ -1,8 +1,7 @@
-"""Post script of the offset bench: the IF output offset of one mismatch sample, mV -> vos_mv.
+"""Post script of the offset0 bench: the IF output offset without mismatch, mV -> vos_mv.
 
-Reads offset.dat from $SIGNOFF_DIR (benches/offset.sp): the time-weighted mean of
-V(IFP) - V(IFN) over whole LO periods from 60 ns to 90 ns. signoff takes mean +/- 3 sigma over
-the samples.
+Reads offset.dat from $SIGNOFF_DIR (benches/offset0.sp): the time-weighted mean of
+V(IFP) - V(IFN) over whole LO periods from 60 ns to 90 ns.
 """
 
 import os

@@ -1,9 +1,10 @@
 * Hoplin offset0: the IF output offset with the LO running and no mismatch (systematic offset)
 *
-* The offset bench's circuit and analysis without the kit's mismatch models: the schematic is
+* The offset bench's circuit and stimulus without the kit's mismatch models: the schematic is
 * symmetric and reads zero; on the extracted netlist whatever remains comes from the layout's own
-* asymmetry (a route or coupling on one side only). benches/offset.sp is this deck with one
-* mismatch sample a run. LO on at 600 mV peak, no RF (the RF ports on their 50 ohm).
+* asymmetry (a route or coupling on one side only). The offset bench (benches/bias_cmd.py
+* --mismatch) runs the same circuit and stimulus with one mismatch sample a run. LO on at 600 mV
+* peak, no RF (the RF ports on their 50 ohm).
 * benches/offset.py: the mean of V(IFP) - V(IFN) over whole LO periods from 60 ns to 90 ns. On the
 * extracted mixer (full run of 2026-12-25) that mean lies within 0.004 mV of the one from 100 to
 * 150 ns, at the four corners and in 13 mismatch samples: the run stops at 90 ns.

@@ -4,7 +4,8 @@
 
 Each CONFIG_RUN_DIR is a folder that `signoff run` left (build/signoff/NAME): its report.json
 gives each row's state as signoff judged it, with the limit it printed, and spec/values.csv the
-figure at each corner or sample. SOURCE says where the figures come from ("extracted", "schematic").
+figure at each corner or sample, and its drc, lvs and pex checks (where it has them) one line each.
+SOURCE says where the figures come from ("extracted", "schematic").
 The table replaces what lies between the README's two marker lines; the first marker names this
 script and the run (--run). It judges nothing itself: the state column is signoff's.
 """
@@ -87,13 +88,18 @@ def table(runs):
             limit = m.group(1) if m else ""
             c = cells(name, rows)
             if status == "pass":
-                state = "met"
+                state = "met" if c else f"met: {text}"
             elif "pending" in it:
                 state = "missed: pending" if c else "not measured: pending"
             else:
                 state = "FAILED"
             lines.append(f"| {name} | {limit} | {units.get(name, '')} | "
                          + " | ".join(c.get(k, "") for k in CORNERS) + f" | {source if c else ''} | {state} |")
+        for check in ("drc", "lvs", "pex"):
+            for it in report_checks(run_dir).get(check, {}).get("items", []):
+                ok = it.get("status") == "pass"
+                lines.append(f"| {check} ({it.get('name', '')}) |  |  |  |  |  |  | layout | "
+                             f"{'met' if ok else 'FAILED'}: {it.get('text', '')} |")
         for note in report_notes(run_dir):
             m = re.match(r"stretch row (\w+), ([^:]+)(?:: (.*))?$", note)
             if not m:
@@ -106,9 +112,12 @@ def table(runs):
     return "\n".join(lines)
 
 
+def report_checks(run_dir):
+    return json.loads((Path(run_dir) / "report.json").read_text())["checks"]
+
+
 def report_notes(run_dir):
-    report = json.loads((Path(run_dir) / "report.json").read_text())
-    return report["checks"]["spec"].get("notes", [])
+    return report_checks(run_dir)["spec"].get("notes", [])
 
 
 def main(argv):

@@ -224,9 +224,9 @@ def test_bias_post_takes_either_column_name(tmp_path, capsys):
         (folder / "run.log").write_text("m1_vdsat_v = 1.5e-01\n")
         bias.main(folder)
         got = dict(re.findall(r"(?m)^(\S+) = (\S+)$", capsys.readouterr().out))
-        # xa dips to 0.43 V; margin 0.43 - 0.08 - 0.15; switch Vds 0.8 - 0.47
+        # xa dips to 0.43 V; margin 0.43 - 0.08 - 0.15; switch Vds 0.8 - 0.47; IFP - IFN +100 mV
         assert got == {"i0_ma": "2.0000", "i0b_ma": "1.5000", "xa_min_v": "0.4300", "m1_margin_v": "0.2000",
-                       "sw_vds_min_v": "0.3300"}
+                       "sw_vds_min_v": "0.3300", "vos_mv": "100.0000"}
     both = tmp_path / "both"
     both.mkdir()
     (both / "bias.dat").write_text("time v(xdut.xa) v(xdut.xb) v(ifp) v(ifn) v(xdut.xgm.s1) v(xdut.xgm_s1) ia ib\n"
@@ -236,7 +236,7 @@ def test_bias_post_takes_either_column_name(tmp_path, capsys):
         bias.main(both)
 
 
-def test_bias_command_wants_mismatch_exactly_in_bias_mm(tmp_path):
+def test_bias_command_wants_mismatch_exactly_in_the_offset_bench(tmp_path):
     sys.path.insert(0, str(ROOT / "benches"))
     import bias_cmd
     from hoplin.measure import MeasureError

@@ -69,3 +69,18 @@ def test_unknown_corner_or_missing_markers_fail(tmp_path):
     p.write_text("# no markers\n")
     with pytest.raises(results.ResultsError):
         results.main([str(run2), "--run", "x", "--readme", str(p)])
+
+
+def test_layout_checks_one_line_each_with_their_verdict(tmp_path):
+    run = tmp_path / "run"
+    make_run(run, [{"name": "gain", "status": "pass", "text": "5 dB (at least 3) at tt"}],
+             [("gain", "tt", "5", "dB", "layout")])
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["drc"] = {"items": [{"name": "hoplin", "status": "pass", "text": "no violation"}]}
+    report["checks"]["lvs"] = {"items": [{"name": "hoplin", "status": "fail", "text": "3 nets differ"}]}
+    (run / "report.json").write_text(json.dumps(report))
+    p = readme(tmp_path)
+    results.main([f"{run}=extracted", "--run", "x", "--readme", str(p)])
+    text = p.read_text()
+    assert "| drc (hoplin) |  |  |  |  |  |  | layout | met: no violation |" in text
+    assert "| lvs (hoplin) |  |  |  |  |  |  | layout | FAILED: 3 nets differ |" in text
