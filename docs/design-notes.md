@@ -342,12 +342,13 @@ of the project.
 
 27. **The whole run took 50.6 minutes on 8 cores** (extracted run 1: the spec part 42 minutes,
     the faults 8.5; CI must stay under 30). Cause: the extraction writes each finger as an
-    instance of its own, 404 MOS instances where the schematic has 110, and ngspice's time a step
-    follows the device count: conv at tt took 117 s on the extracted netlist and 27 s on the
-    schematic, and 35 s and 34 s for 50 ns with and without the 396 wiring capacitors (variants).
-    The time-step ceiling does not bind: the steps are set by the local error at reltol 1e-4
-    (variants at tt: wake at 25 ps instead of 15 ps took 884 s against 1001 s, pd at 40 ps instead
-    of 20 ps no less than before). Loosening it also costs accuracy where the figure is a small
+    instance of its own, 404 MOS instances where the schematic has 64 (most of them with ng
+    fingers), and ngspice's time grows with the device count: conv at tt took 117 s on the
+    extracted netlist and 27 s on the schematic, and 35 s and 34 s for 50 ns with and without the
+    396 wiring capacitors (variants). A looser time-step ceiling helps little and costs accuracy
+    (variants at tt): wake at 25 ps instead of 15 ps took 884 s against 1001 s, pd at 40 ps
+    instead of 20 ps no less than before; conv at 20 ps instead of 10 ps took 115 s against 188 s
+    run side by side but read 5.128 against 5.160 dB. Loosening it costs most where the figure is a small
     product: the two-tone at 20 ps read -0.67 dBm against +0.19 dBm, IM3 slope 2.85 (variant);
     at 5 ps +0.186 dBm, so 10 ps is converged. The bias bench's minima read 1.3 mV higher at
     20 ps. Fix: no ceiling changed; runs shortened where a window shown settled allows, each
@@ -358,13 +359,31 @@ of the project.
       tt, ss_cold and ff_hot); conv itself keeps 200 ns;
     - pd: 100 ns active instead of 300 (the active current from 60 to 90 ns within 0.2% of 200 to
       290 ns), the sleep still read from 500 ns after the edge as the specification defines.
+    - the offset bench became the bias bench with one mismatch sample a run (benches/bias_cmd.py
+      --mismatch, formerly the bias_mm bench): the two had the same circuit and stimulus (LO
+      only, no RF, the IF load), so the locked offset row and the two bias rows under mismatch
+      read one run a sample; 24 runs fewer. The offset it prints is the mean from 60 to 100 ns:
+      -8.96 to +8.17 mV at 3 sigma against -8.95 to +8.16 mV from the separate deck (tt);
+    - .ci/run runs the two configurations side by side.
     Benches that could not be shortened: wake (the specification's 2 us after the edge), the
-    two-tone (below), bias (its figures still drift 0.2% between 40 and 100 ns).
+    two-tone (below), bias (its figures still drift 0.2% between 40 and 100 ns). Neither solver
+    setting helped (variants at tt): reltol 1e-3 instead of 1e-4 left conv's gain unchanged in
+    no less time, read pd 0.045 against 0.050 uA, and ran wake longer than 15 minutes before it
+    was stopped (1030 s at 1e-4); KLU, ngspice's default, and the sparse solver took 33 and
+    34 s for 50 ns of conv.
+    CI on a clean clone, 8 cores: 46.2 minutes with the first three shortenings (commit
+    44f3720: spec part 37 minutes, faults 6), 40.1 minutes with all of them and the two
+    configurations side by side (commit 0242385: spec part 34 minutes, faults 6, the drawn
+    mixer's run within the spec part). Still missed: the aim of 30 minutes; the 120-minute limit
+    holds. What is left is the finger count: 40 fingers of each feed, bleed and RF device and 20 of
+    each switch, which the matching and the replica ratios want.
 
 28. **The two-tone IIP3 depends on its window's start by up to 0.9 dB** (extracted run 1, tt; the
     window is 200 ns, for the 5 MHz bins that the tones and IM3 need): from 40, 60, 80 and 100 ns
     it reads -0.70, -0.43, +0.29 and +0.19 dBm with IM3 slopes 2.77, 2.83, 3.03, 3.00 (ss_hot:
     -1.12, -0.96, -0.36, -0.64 dBm). The bias is still settling in the first 80 ns, and the
     bench's slope check (3 +/- 0.3 dB/dB) passes every one of these windows, so it does not
-    catch this. The bench keeps its window from 100 ns; its settling beyond 100 ns is recorded
-    in the next item's run.
+    catch this. Variant at tt, the bench run to 400 ns: windows from 100, 120, 150, 180 and
+    200 ns read +0.188, +0.190, +0.198, +0.193 and +0.200 dBm (slopes 3.00 to 3.02), so from
+    100 ns the figure holds within 0.012 dB and the bench keeps its window. At a 5 ps time-step
+    ceiling instead of 10 ps the figure reads +0.186 dBm (item 27).
