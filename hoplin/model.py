@@ -1,0 +1,159 @@
+"""Hoplin's behavioural model: conversion gain and third-order distortion from block runs.
+
+The mixer is a chain of three parts, each with its own block run on the extracted netlist:
+
+1. The degenerated RF pair (hoplin_gm), run alone with xa and xb forced: its differential output
+   current per differential source EMF, i_x = G_x * e + g3 * e^3 (complex at 1.9 GHz). For an
+   ideal degenerated pair G_x tends to H_in / Rs (H_in the input network's voltage division);
+   g3 is its cubic term. Two two-tone levels give G_x and g3 (fit_cubic).
+2. The switching quad (hoplin_quad): held at a gate difference dV, it steers the fraction
+   alpha(dV) of i_x to the IF pins (complex at 1.9 GHz: the current division at xa, where C(xa)
+   takes its share while both switches of a pair conduct), and adds a cubic of its own,
+   i_if = alpha(dV) i_x + gamma(dV) i_x^3. With the LO running, dV(t) is periodic, and the
+   current that reaches the IF at f_RF - f_LO is the first Fourier coefficient of alpha(dV(t)):
+   c1 = (1/T) integral of alpha(dV(t)) exp(-j w_LO t) dt (conversion_factor). Ideal hard
+   switching (alpha = sign(dV)) gives c1 = 2/pi.
+3. The load (hoplin_load with the IF load): the differential impedance Z_IF at 100 MHz that the
+   IF current sees.
+
+Gain (differential IF volts per differential source EMF volt):
+
+    G = |G_x| * |c1| * |Z_IF|
+
+Third order, two tones of EMF amplitude A each: the IM3 current at the IF is
+(3/4) A^3 (c1 g3 + c3 G_x^3), with c3 the first Fourier coefficient of gamma(dV(t)), against a
+fundamental c1 G_x A. Equal at the intercept:
+
+    A_IP3^2 = (4/3) |c1 G_x| / |c1 g3 + c3 G_x^3|
+
+and IIP3 is the available power of one tone of that EMF from the 100 ohm source. With the quad
+ideal (c3 = 0) the quad drops out: A_IP3^2 = (4/3) |G_x / g3|, the transconductor's own.
+
+Every function returns a number it could decide or raises ModelError: a missing, non-finite or
+inconsistent input is never a pass, a zero or a skip.
+"""
+
+import math
+
+import numpy as np
+
+R_SOURCE = 100.0  # differential source resistance, ohm (the specification's)
+
+
+class ModelError(Exception):
+    """The model could not be evaluated from its inputs."""
+
+
+def _finite(what, *values):
+    for v in values:
+        a = np.asarray(v)
+        if a.size == 0 or not np.all(np.isfinite(a)):
+            raise ModelError(f"{what}: missing or non-finite input")
+
+
+def available_power_dbm(emf_peak, r_source=R_SOURCE):
+    """Available power of one tone of peak EMF emf_peak from r_source, dBm."""
+    _finite("available power", emf_peak, r_source)
+    if emf_peak <= 0 or r_source <= 0:
+        raise ModelError("available power: EMF and source resistance must be positive")
+    return 10 * math.log10((emf_peak / math.sqrt(2)) ** 2 / (4 * r_source) / 1e-3)
+
+
+def fit_cubic(emf, fund, im3, tol_slope=0.3):
+    """G_x and g3 from a two-tone run at two levels.
+
+    emf: the two EMF amplitudes of one tone (A1 < A2); fund: the complex fundamental output
+    amplitudes there; im3: the complex IM3 amplitudes (the worse side). Model: fund = G_x A,
+    im3 = (3/4) g3 A^3. The IM3 must rise 3 +/- tol_slope dB per dB and the fundamental
+    1 +/- tol_slope/3 (weak signal), else the levels do not define a cubic.
+    Returns (G_x, g3), complex, from the lower level (the higher only checks the slopes)."""
+    emf = np.asarray(emf, dtype=float)
+    fund = np.asarray(fund, dtype=complex)
+    im3 = np.asarray(im3, dtype=complex)
+    if emf.shape != (2,) or fund.shape != (2,) or im3.shape != (2,):
+        raise ModelError("fit_cubic: needs two levels of EMF, fundamental and IM3")
+    _finite("fit_cubic", emf, fund, im3)
+    if not 0 < emf[0] < emf[1]:
+        raise ModelError("fit_cubic: the EMF levels must be positive and rising")
+    if np.any(np.abs(fund) == 0) or np.any(np.abs(im3) == 0):
+        raise ModelError("fit_cubic: a zero fundamental or IM3")
+    step = 20 * math.log10(emf[1] / emf[0])
+    slope_f = 20 * math.log10(abs(fund[1]) / abs(fund[0])) / step
+    slope_3 = 20 * math.log10(abs(im3[1]) / abs(im3[0])) / step
+    if abs(slope_3 - 3) > tol_slope or abs(slope_f - 1) > tol_slope / 3:
+        raise ModelError(f"fit_cubic: slopes {slope_f:.3f} (fundamental) and {slope_3:.3f} (IM3) dB/dB "
+                         "are not 1 and 3: not a weak-signal cubic")
+    g_x = fund[0] / emf[0]
+    g3 = im3[0] / (0.75 * emf[0] ** 3)
+    return complex(g_x), complex(g3)
+
+
+def _sampled(what, x, y, least):
+    """x (rising, real) and y (complex) as arrays of one length, at least `least` points."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    if x.ndim != 1 or x.shape != y.shape or x.size < least:
+        raise ModelError(f"{what}: needs at least {least} points, one value each")
+    _finite(what, x, y)
+    if np.any(np.diff(x) <= 0):
+        raise ModelError(f"{what}: the abscissa must rise")
+    return x, y
+
+
+def steering(dv_grid, alpha_grid):
+    """alpha(dV) as a function: linear interpolation of the held sweep (complex values on a
+    rising grid of gate differences). Outside the grid it fails: the LO waveform must stay in
+    the swept range."""
+    dv, a = _sampled("steering (gate difference, alpha)", dv_grid, alpha_grid, 3)
+
+    def alpha(x):
+        x = np.asarray(x, dtype=float)
+        if np.any(x < dv[0] - 1e-12) or np.any(x > dv[-1] + 1e-12):
+            raise ModelError(f"steering: gate difference outside the swept {dv[0]:.3f} to {dv[-1]:.3f} V")
+        return np.interp(x, dv, a.real) + 1j * np.interp(x, dv, a.imag)
+
+    return alpha
+
+
+def fourier_first(t, x, f_lo):
+    """(1/T) integral over whole LO periods of x(t) exp(-j 2 pi f_lo t) dt, with x piecewise
+    linear between the samples (trapezoids on a fine grid of each interval)."""
+    t, x = _sampled("fourier (time, waveform)", t, x, 16)
+    periods = (t[-1] - t[0]) * f_lo
+    n = round(periods)
+    if n < 1 or abs(periods - n) > 1e-6 * max(1.0, periods):
+        raise ModelError(f"fourier: the record spans {periods:.6f} LO periods, not a whole number")
+    # refine each interval 8 times so that the kernel's phase is integrated finely
+    k = 8
+    tt = np.concatenate([np.linspace(a, b, k, endpoint=False) for a, b in zip(t[:-1], t[1:])] + [t[-1:]])
+    xx = np.interp(tt, t, x.real) + 1j * np.interp(tt, t, x.imag)
+    y = xx * np.exp(-2j * math.pi * f_lo * tt)
+    return complex(np.trapezoid(y, tt) / (t[-1] - t[0]))
+
+
+def conversion_factor(alpha, t, dv_t, f_lo):
+    """c1: the first Fourier coefficient of alpha(dV(t)) at the LO (complex)."""
+    return fourier_first(t, alpha(dv_t), f_lo)
+
+
+def gain(g_x, c1, z_if):
+    """Conversion gain, V/V: |G_x| |c1| |Z_IF|."""
+    _finite("gain", g_x, c1, z_if)
+    for name, v in (("G_x", g_x), ("c1", c1), ("Z_IF", z_if)):
+        if abs(v) == 0:
+            raise ModelError(f"gain: {name} is zero")
+    return abs(g_x) * abs(c1) * abs(z_if)
+
+
+def gain_db(g_x, c1, z_if):
+    return 20 * math.log10(gain(g_x, c1, z_if))
+
+
+def iip3_dbm(g_x, g3, c1, c3=0.0, r_source=R_SOURCE):
+    """IIP3, dBm of one tone's available power: A_IP3^2 = (4/3) |c1 G_x| / |c1 g3 + c3 G_x^3|."""
+    _finite("iip3", g_x, g3, c1, c3)
+    den = abs(c1 * g3 + c3 * g_x ** 3)
+    if den == 0 or abs(c1 * g_x) == 0:
+        raise ModelError("iip3: no third-order term, or no fundamental")
+    a_ip3 = math.sqrt(4.0 / 3.0 * abs(c1 * g_x) / den)
+    return available_power_dbm(a_ip3, r_source)

@@ -1,0 +1,113 @@
+"""Tests of hoplin/model.py's arithmetic on cases with known answers, and of bad inputs."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from hoplin import model  # noqa: E402
+
+F1, F2 = 1.895e9, 1.905e9   # the two tones
+F_LO = 1.8e9
+
+
+def two_tone_cubic(a1, a3, amp):
+    """A pure cubic transconductor i = a1 v + a3 v^3 driven by two tones of amplitude amp:
+    the complex amplitudes of the fundamental at F1 and of the IM3 at 2 F1 - F2, from a DFT over
+    whole periods of both (200 ns: 5 MHz bins)."""
+    t = np.arange(0, 200e-9, 1 / 64e9)
+    v = amp * (np.cos(2 * math.pi * F1 * t) + np.cos(2 * math.pi * F2 * t))
+    i = a1 * v + a3 * v ** 3
+
+    def amp_at(f):
+        return 2 * np.mean(i * np.exp(-2j * math.pi * f * t))
+
+    return amp_at(F1), amp_at(2 * F1 - F2)
+
+
+def test_pure_cubic_transconductor_iip3_closed_form():
+    a1, a3 = 0.02, -0.5                      # A/V and A/V^3: a compressive cubic
+    emf = (0.005, 0.01)
+    fund, im3 = zip(*(two_tone_cubic(a1, a3, a) for a in emf))
+    g_x, g3 = model.fit_cubic(emf, fund, im3)
+    assert abs(g_x) == pytest.approx(a1, rel=2e-3)
+    assert abs(g3) == pytest.approx(abs(a3), rel=2e-3)
+    want = model.available_power_dbm(math.sqrt(4 / 3 * a1 / abs(a3)))
+    # an ideal quad (c3 = 0) drops out, whatever its conversion factor
+    for c1 in (2 / math.pi, -0.5j):
+        assert model.iip3_dbm(g_x, g3, c1) == pytest.approx(want, abs=0.02)
+    # a factor of 2 in g3 moves IIP3 by 3 dB: the test can see it
+    assert abs(model.iip3_dbm(g_x, 2 * g3, 2 / math.pi) - want) > 2.9
+
+
+def test_quad_cubic_adds_or_cancels_with_its_phase():
+    g_x, g3, c1 = 0.02, -0.5, 2 / math.pi
+    alone = model.iip3_dbm(g_x, g3, c1)
+    c3 = c1 * g3 / g_x ** 3                  # the quad's term as large as the pair's, in phase
+    assert model.iip3_dbm(g_x, g3, c1, c3) == pytest.approx(alone - 10 * math.log10(2), abs=1e-9)
+    assert model.iip3_dbm(g_x, g3, c1, -0.5 * c3) == pytest.approx(alone + 10 * math.log10(2), abs=1e-9)
+    with pytest.raises(model.ModelError):
+        model.iip3_dbm(g_x, g3, c1, -c3)     # exact cancellation: no third order to intercept
+
+
+def hard_switch():
+    grid = np.round(np.arange(-0.4, 0.4 + 1e-9, 0.0005), 6)
+    return grid, np.sign(grid)
+
+
+def test_ideal_hard_switched_quad_is_two_over_pi():
+    grid, a = hard_switch()
+    alpha = model.steering(grid, a)
+    t = np.linspace(0, 4 / F_LO, 4001)
+    dv = 0.3 * np.sin(2 * math.pi * F_LO * t)
+    c1 = model.conversion_factor(alpha, t, dv, F_LO)
+    # sign(sin) = (4/pi)(sin + ...): its coefficient at exp(+j w t) is -j 2/pi
+    assert c1 == pytest.approx(-2j / math.pi, abs=2e-3)
+    # the other pair's phase (LO swapped) turns the sign, not the size
+    c1_swapped = model.conversion_factor(alpha, t, -dv, F_LO)
+    assert c1_swapped == pytest.approx(2j / math.pi, abs=2e-3)
+    # a quad that steers half the current (C(xa) taking the rest) converts half as much
+    half = model.steering(grid, 0.5 * a)
+    assert abs(model.conversion_factor(half, t, dv, F_LO)) == pytest.approx(1 / math.pi, abs=2e-3)
+
+
+def test_gain_of_known_parts():
+    # 10 mS, ideal quad, 300 ohm: 3 * 2/pi = 1.910 V/V, 5.62 dB
+    assert model.gain_db(0.01, 2 / math.pi, 300.0) == pytest.approx(20 * math.log10(6 / math.pi), abs=1e-9)
+    assert model.gain_db(0.01j, -2j / math.pi, 300.0 * np.exp(0.3j)) == pytest.approx(5.620, abs=1e-3)
+
+
+def test_bad_inputs_fail():
+    grid, a = hard_switch()
+    alpha = model.steering(grid, a)
+    t = np.linspace(0, 4 / F_LO, 4001)
+    with pytest.raises(model.ModelError):        # the LO swings past the swept range
+        model.conversion_factor(alpha, t, 0.5 * np.sin(2 * math.pi * F_LO * t), F_LO)
+    with pytest.raises(model.ModelError):        # not a whole number of LO periods
+        model.conversion_factor(alpha, t[:-100], 0.3 * np.sin(2 * math.pi * F_LO * t[:-100]), F_LO)
+    with pytest.raises(model.ModelError):        # a garbled sweep: NaN
+        model.steering(grid, np.where(grid > 0.1, np.nan, a))
+    with pytest.raises(model.ModelError):        # a sweep that does not rise
+        model.steering(grid[::-1], a)
+    with pytest.raises(model.ModelError):        # an empty block run
+        model.steering([], [])
+    with pytest.raises(model.ModelError):
+        model.gain(0.01, float("nan"), 300)
+    with pytest.raises(model.ModelError):
+        model.gain(0.0, 2 / math.pi, 300)
+
+
+def test_fit_cubic_refuses_levels_that_are_not_a_weak_cubic():
+    a1, a3 = 0.02, -0.5
+    emf = (0.005, 0.01)
+    fund, im3 = zip(*(two_tone_cubic(a1, a3, a) for a in emf))
+    with pytest.raises(model.ModelError):        # IM3 rising 2 dB/dB (a second-order leak)
+        model.fit_cubic(emf, fund, (im3[0], im3[0] * 4))
+    with pytest.raises(model.ModelError):        # levels in the wrong order
+        model.fit_cubic(emf[::-1], fund, im3)
+    with pytest.raises(model.ModelError):        # a missing level
+        model.fit_cubic(emf[:1], fund[:1], im3[:1])
