@@ -2,7 +2,8 @@
 
 Reads conv.dat that benches/conv.sp (or conv_mm.sp) wrote in $SIGNOFF_DIR (or the folder given)
 and prints gain_db, power_mw and if_cm_v over the settled window, 100 to 200 ns unless
---window T0 T1 (ns) names another. The figures are the whole mixer's, from its transistors.
+--window T0 T1 (ns) names another (hoplin.measure fails a window that is empty or not inside
+the run). The figures are the whole mixer's, from its transistors.
 """
 
 import argparse
@@ -20,8 +21,6 @@ T0, T1 = 100e-9, 200e-9  # settled window: 10 IF, 190 RF and 180 LO periods
 def main(folder, t0=T0, t1=T1):
     d = measure.read_table(Path(folder) / "conv.dat", need=["time", "v(ifp)", "v(ifn)", "i(vdd)", "v(vdd)"])
     t = d["time"]
-    if t[-1] < t1 * (1 - 1e-9):
-        raise measure.MeasureError(f"conv: the run ends at {t[-1] * 1e9:.1f} ns, before the window's end")
     gain = measure.conversion_gain_db(t, d["v(ifp)"] - d["v(ifn)"], EMF_RF, measure.F_IF, t0, t1)
     power = measure.window_mean(t, -d["i(vdd)"] * d["v(vdd)"], t0, t1 - t0, t1)
     cm = measure.window_mean(t, (d["v(ifp)"] + d["v(ifn)"]) / 2, t0, t1 - t0, t1)
@@ -36,8 +35,6 @@ def cli(argv):
     p.add_argument("--window", nargs=2, type=float, metavar=("T0_NS", "T1_NS"))
     a = p.parse_args(argv)
     t0, t1 = (T0, T1) if a.window is None else (a.window[0] * 1e-9, a.window[1] * 1e-9)
-    if not 0 <= t0 < t1:
-        raise measure.MeasureError(f"conv: window {t0} to {t1} s is empty")
     main(a.folder or os.environ["SIGNOFF_DIR"], t0, t1)
 
 

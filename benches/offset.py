@@ -16,10 +16,7 @@ T0, T1 = 60e-9, 90e-9  # settled: the mean moves under 0.004 mV after 60 ns (ext
 
 def main(folder):
     d = measure.read_table(Path(folder) / "offset.dat", need=["time", "v(ifp)", "v(ifn)"])
-    t = d["time"]
-    if t[-1] < T1 * (1 - 1e-9):
-        raise measure.MeasureError(f"offset: the run ends at {t[-1] * 1e9:.1f} ns, before {T1 * 1e9:.0f} ns")
-    vos = measure.window_mean(t, d["v(ifp)"] - d["v(ifn)"], T0, 1 / measure.F_LO, T1)
+    vos = measure.window_mean(d["time"], d["v(ifp)"] - d["v(ifn)"], T0, 1 / measure.F_LO, T1)
     print(f"vos_mv = {vos * 1e3:.4f}")
 
 

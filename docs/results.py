@@ -18,6 +18,7 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+LIMIT = re.compile(r"\((at (?:least|most)[^)]*)\)")   # signoff's printed limit, "(at least 3)"
 BEGIN = "<!-- results table: made by docs/results.py"
 END = "<!-- end of results table -->"
 
@@ -37,14 +38,13 @@ def load(run_dir):
         rows = list(csv.DictReader((run_dir / "spec" / "values.csv").read_text().splitlines()))
     except (OSError, ValueError) as err:
         raise ResultsError(f"{run_dir}: cannot read the run ({err})") from None
-    try:
-        items = report["checks"]["spec"]["items"]
-    except (KeyError, TypeError):
-        raise ResultsError(f"{run_dir}/report.json: no spec check") from None
+    checks = report.get("checks") if isinstance(report, dict) else None
+    if not isinstance(checks, dict) or not isinstance(checks.get("spec", {}).get("items"), list):
+        raise ResultsError(f"{run_dir}/report.json: no spec check")
     need = {"row", "where", "value", "unit"}
     if not rows or not need <= set(rows[0]):
         raise ResultsError(f"{run_dir}/spec/values.csv: no rows, or not the columns {sorted(need)}")
-    return items, rows
+    return checks, rows
 
 
 def cells(name, rows):
@@ -74,18 +74,26 @@ def cells(name, rows):
     return out
 
 
+def row_line(name, limit, unit, figures, source, state):
+    return (f"| {name} | {limit} | {unit} | " + " | ".join(figures.get(k, "") for k in CORNERS)
+            + f" | {source} | {state} |")
+
+
+def limit_of(text):
+    m = LIMIT.search(text)
+    return m.group(1) if m else ""
+
+
 def table(runs):
     lines = ["| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | state |",
              "|---|---|---|---|---|---|---|---|---|"]
     for run_dir, source in runs:
-        items, rows = load(run_dir)
+        checks, rows = load(run_dir)
         units = {r["row"]: r["unit"] for r in rows}
-        for it in items:
+        for it in checks["spec"]["items"]:
             name, status, text = it.get("name"), it.get("status"), it.get("text", "")
             if not name or status not in ("pass", "fail", "skip"):
                 raise ResultsError(f"{run_dir}/report.json: an item without a name or known status: {it}")
-            m = re.search(r"\((at (?:least|most)[^)]*)\)", text)
-            limit = m.group(1) if m else ""
             c = cells(name, rows)
             if status == "pass":
                 state = "met" if c else f"met: {text}"
@@ -93,31 +101,21 @@ def table(runs):
                 state = "missed: pending" if c else "not measured: pending"
             else:
                 state = "FAILED"
-            lines.append(f"| {name} | {limit} | {units.get(name, '')} | "
-                         + " | ".join(c.get(k, "") for k in CORNERS) + f" | {source if c else ''} | {state} |")
+            lines.append(row_line(name, limit_of(text), units.get(name, ""), c, source if c else "", state))
         for check in ("drc", "lvs", "pex"):
-            for it in report_checks(run_dir).get(check, {}).get("items", []):
+            for it in checks.get(check, {}).get("items", []):
                 ok = it.get("status") == "pass"
-                lines.append(f"| {check} ({it.get('name', '')}) |  |  |  |  |  |  | layout | "
-                             f"{'met' if ok else 'FAILED'}: {it.get('text', '')} |")
-        for note in report_notes(run_dir):
+                lines.append(row_line(f"{check} ({it.get('name', '')})", "", "", {}, "layout",
+                                      f"{'met' if ok else 'FAILED'}: {it.get('text', '')}"))
+        for note in checks["spec"].get("notes", []):
             m = re.match(r"stretch row (\w+), ([^:]+)(?:: (.*))?$", note)
             if not m:
                 continue
             name, said, text = m.group(1), m.group(2), m.group(3) or ""
-            lim = re.search(r"\((at (?:least|most)[^)]*)\)", text)
             c = cells(name, rows)
-            lines.append(f"| {name} (stretch) | {lim.group(1) if lim else ''} | {units.get(name, '')} | "
-                         + " | ".join(c.get(k, "") for k in CORNERS) + f" | {source if c else ''} | {said} |")
+            lines.append(row_line(f"{name} (stretch)", limit_of(text), units.get(name, ""), c,
+                                  source if c else "", said))
     return "\n".join(lines)
-
-
-def report_checks(run_dir):
-    return json.loads((Path(run_dir) / "report.json").read_text())["checks"]
-
-
-def report_notes(run_dir):
-    return report_checks(run_dir)["spec"].get("notes", [])
 
 
 def main(argv):
