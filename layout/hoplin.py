@@ -10,7 +10,9 @@ bus line by one Metal3 rectangle and one Via2. Kit PCells (SG13_dev) are placed 
 wiring is plain rectangles and vias. Sizes are those of cells/ (the IIP3 re-trade).
 """
 import os
+import shutil
 import sys
+import tempfile
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk/ihp-sg13g2")
 if not PDK.endswith("ihp-sg13g2"):
@@ -18,7 +20,17 @@ if not PDK.endswith("ihp-sg13g2"):
 _PY = os.path.join(PDK, "libs.tech/klayout/python")
 sys.path[:0] = [_PY, os.path.join(_PY, "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+# The kit's PCell library, on import, writes each preprocessed module to a fixed name in the
+# temporary folder and deletes it afterwards: two drawings that start together (the planted faults'
+# builds) race on those files and one dies. Each import gets a folder of its own.
+_PCELL_TMP = tempfile.mkdtemp(prefix="hoplin-pcells-")
+tempfile.tempdir = _PCELL_TMP
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_PCELL_TMP, ignore_errors=True)
 
 # ---------------------------------------------------------------------------------------------
 # Device table (um). One edit here re-draws the block; the schematic sizes are in cells/.

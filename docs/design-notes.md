@@ -387,3 +387,16 @@ of the project.
     200 ns read +0.188, +0.190, +0.198, +0.193 and +0.200 dBm (slopes 3.00 to 3.02), so from
     100 ns the figure holds within 0.012 dB and the bench keeps its window. At a 5 ps time-step
     ceiling instead of 10 ps the figure reads +0.186 dBm (item 27).
+
+## CI on the submitted commit
+
+29. **A planted fault's build died in CI** (CI on ef98039, after 2084 s: "the fault's build failed,
+    which is no catch" for lo_feed_under_rf_gate; the same commit had passed on three clean clones
+    here). Cause: the kit's PCell library, on import, writes each preprocessed PCell module to a
+    fixed name in the temporary folder (`bondpad_code_pre.py` and others), runs it and deletes it;
+    the two faults' builds run `make gds` side by side, and when they start together one deletes
+    the other's file (reproduced: of four drawings started together one died with
+    FileNotFoundError on /tmp/bondpad_code_pre.py). Fix: layout/hoplin.py imports the library with
+    its own temporary folder and removes it afterwards; tests/test_layout.py starts six drawings
+    together and needs all six to finish with the same cell (it fails on the old script). The
+    drawing is unchanged (KLayout's LayoutDiff of the old and new GDS: equal).
