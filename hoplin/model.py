@@ -10,9 +10,12 @@ The mixer is a chain of three parts, each with its own block run on the extracte
    alpha(dV) of i_x to the IF pins (complex at 1.9 GHz: the current division at xa, where C(xa)
    takes its share while both switches of a pair conduct), and adds a cubic of its own,
    i_if = alpha(dV) i_x + gamma(dV) i_x^3. With the LO running, dV(t) is periodic, and the
-   current that reaches the IF at f_RF - f_LO is the first Fourier coefficient of alpha(dV(t)):
-   c1 = (1/T) integral of alpha(dV(t)) exp(-j w_LO t) dt (conversion_factor). Ideal hard
-   switching (alpha = sign(dV)) gives c1 = 2/pi.
+   current that reaches the IF at f_RF - f_LO is a first Fourier coefficient of alpha(dV(t)):
+   with alpha(t) = sum of a_k exp(j k w_LO t), the RF phasor times alpha(t) lands at
+   w_RF - w_LO through a_-1, so c1 = (1/T) integral of alpha(dV(t)) exp(+j w_LO t) dt
+   (conversion_factor; RF above the LO, as in Hoplin). alpha is complex (a transfer at RF), so
+   a_-1 and a_+1 differ in size in general. Ideal hard switching (alpha = sign(dV)) gives
+   |c1| = 2/pi.
 3. The load (hoplin_load with the IF load): the differential impedance Z_IF at 100 MHz that the
    IF current sees.
 
@@ -116,8 +119,9 @@ def steering(dv_grid, alpha_grid):
 
 
 def fourier_first(t, x, f_lo):
-    """(1/T) integral over whole LO periods of x(t) exp(-j 2 pi f_lo t) dt, with x piecewise
-    linear between the samples (trapezoids on a fine grid of each interval)."""
+    """(1/T) integral over whole LO periods of x(t) exp(+j 2 pi f_lo t) dt (the coefficient a_-1
+    of x = sum a_k exp(j k w_LO t), which carries an RF above the LO down to f_RF - f_LO), with x
+    piecewise linear between the samples (trapezoids on a fine grid of each interval)."""
     t, x = _sampled("fourier (time, waveform)", t, x, 16)
     periods = (t[-1] - t[0]) * f_lo
     n = round(periods)
@@ -127,12 +131,12 @@ def fourier_first(t, x, f_lo):
     k = 8
     tt = np.concatenate([np.linspace(a, b, k, endpoint=False) for a, b in zip(t[:-1], t[1:])] + [t[-1:]])
     xx = np.interp(tt, t, x.real) + 1j * np.interp(tt, t, x.imag)
-    y = xx * np.exp(-2j * math.pi * f_lo * tt)
+    y = xx * np.exp(2j * math.pi * f_lo * tt)
     return complex(np.trapezoid(y, tt) / (t[-1] - t[0]))
 
 
 def conversion_factor(alpha, t, dv_t, f_lo):
-    """c1: the first Fourier coefficient of alpha(dV(t)) at the LO (complex)."""
+    """c1: the Fourier coefficient a_-1 of alpha(dV(t)) (complex): RF above the LO."""
     return fourier_first(t, alpha(dv_t), f_lo)
 
 

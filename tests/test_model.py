@@ -65,11 +65,18 @@ def test_ideal_hard_switched_quad_is_two_over_pi():
     t = np.linspace(0, 4 / F_LO, 4001)
     dv = 0.3 * np.sin(2 * math.pi * F_LO * t)
     c1 = model.conversion_factor(alpha, t, dv, F_LO)
-    # sign(sin) = (4/pi)(sin + ...): its coefficient at exp(+j w t) is -j 2/pi
-    assert c1 == pytest.approx(-2j / math.pi, abs=2e-3)
+    # sign(sin) = (4/pi)(sin + ...): its coefficient at exp(-j w t), a_-1, is +j 2/pi
+    assert c1 == pytest.approx(2j / math.pi, abs=2e-3)
     # the other pair's phase (LO swapped) turns the sign, not the size
     c1_swapped = model.conversion_factor(alpha, t, -dv, F_LO)
-    assert c1_swapped == pytest.approx(2j / math.pi, abs=2e-3)
+    assert c1_swapped == pytest.approx(-2j / math.pi, abs=2e-3)
+    # a complex alpha: a_-1, not a_+1. alpha = sign(dV) + j 0.5 sign(cos): a_-1 = j2/pi + j0.5*2/pi
+    dv_c = 0.3 * np.cos(2 * math.pi * F_LO * t)
+    both = model.steering(grid, a)
+    c_sin = model.conversion_factor(both, t, dv, F_LO)
+    c_cos = model.conversion_factor(both, t, dv_c, F_LO)
+    assert c_sin + 0.5j * c_cos == pytest.approx(2j / math.pi + 0.5j * 2 / math.pi, abs=3e-3)
+    assert abs(c_sin + 0.5j * c_cos) == pytest.approx(1.5 * 2 / math.pi, abs=3e-3)  # a_+1 would read 0.5 x
     # a quad that steers half the current (C(xa) taking the rest) converts half as much
     half = model.steering(grid, 0.5 * a)
     assert abs(model.conversion_factor(half, t, dv, F_LO)) == pytest.approx(1 / math.pi, abs=2e-3)
