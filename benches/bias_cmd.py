@@ -29,22 +29,16 @@ stimulus exactly, so one LO-only transient a sample serves both.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from hoplin import measure, netlist  # noqa: E402
+from hoplin import measure, netlist, spice  # noqa: E402
 import bias  # noqa: E402  (the post script's arithmetic)
 
 OP_LINES = ["i0_op_ma", "m1_vdsat_v", "m1_id_ma", "bleed_share", "xa_op_v", "vlb_v", "vbn_v"]
-
-# ngspice's messages that void a run even when it exits 0.
-FAILED = re.compile(r"(?im)^.*(\berror\b|no such vector|not found|singular matrix|timestep too small|"
-                    r"gmin stepping failed|source stepping failed|simulation\(s\) aborted|"
-                    r"could not find|unknown (?:device|model|subckt)|is not defined).*$")
 
 # The bench around the mixer, the plain bias deck's own: the 50 uA reference (fixture.spice), no
 # RF (50 ohm to ground), the LO from 50 ohm EMFs with a 2 ns ramp, PD low, the next stage's 1 pF a
@@ -119,18 +113,10 @@ def check_header(header, mismatch):
 
 
 def run(folder, deck_text):
-    """Run ngspice on the deck in folder; the log is run.log. Fails on any ngspice error."""
-    (folder / "bias.sp").write_text(deck_text)
-    for old in ("bias.dat", "run.log"):
-        (folder / old).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    """Run ngspice on the deck in folder (bias.sp; log bias.log, also run.log for the post script's
+    reader). Fails on any ngspice error."""
+    log = spice.run_deck(folder, "bias", deck_text, outputs=["bias.dat", "run.log"])
     (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited {done.returncode} (see {folder / 'run.log'})")
-    bad = FAILED.search(log)
-    if bad:
-        raise measure.MeasureError(f"ngspice: {bad.group(0).strip()} (see {folder / 'run.log'})")
     return log
 
 

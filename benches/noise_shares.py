@@ -18,21 +18,17 @@ the total that they make. Any failure exits non-zero.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from hoplin import measure, netlist  # noqa: E402
+from hoplin import measure, netlist, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "noise.sp"
 HOLD_V = 0.3          # the hold of noise.sp: glop at vlb + 0.3 V, glon at vlb - 0.3 V
 HOLD_TOL = 1e-3
 CHUNK = 16            # devices a wrdata line
-FAILED = re.compile(r"(?im)^.*(\berror\b|no such vector|not found|singular matrix|timestep too small|"
-                    r"gmin stepping failed|source stepping failed|simulation\(s\) aborted|"
-                    r"could not find|unknown (?:device|model|subckt)|is not defined).*$")
 
 
 def circuit(flat):
@@ -76,17 +72,9 @@ def deck(flat, dut_lines, header, groups):
 
 
 def run(folder, deck_text):
-    (folder / "noise_shares.sp").write_text(deck_text)
-    for old in list(folder.glob("noise_*.dat")) + [folder / "run.log"]:
-        old.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "noise_shares.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    """Run ngspice on the deck in folder (noise_shares.sp; its log noise_shares.log, also run.log)."""
+    log = spice.run_deck(folder, "noise_shares", deck_text, outputs=["noise_*.dat", "run.log"])
     (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited {done.returncode} (see {folder / 'run.log'})")
-    bad = FAILED.search(log)
-    if bad:
-        raise measure.MeasureError(f"ngspice: {bad.group(0).strip()} (see {folder / 'run.log'})")
     return log
 
 

@@ -23,11 +23,12 @@ Gain (differential IF volts per differential source EMF volt):
 
     G = |G_x| * |c1| * |Z_IF|
 
-Third order, two tones of EMF amplitude A each: the IM3 current at the IF is
-(3/4) A^3 (c1 g3 + c3 G_x^3), with c3 the first Fourier coefficient of gamma(dV(t)), against a
-fundamental c1 G_x A. Equal at the intercept:
+Third order, two tones of EMF phasor E each: the IM3 at 2 f1 - f2 goes as E1^2 conj(E2), so the
+quad's cubic c3 (IF current per cube of the current it is driven with) sees the pair's current as
+G_x^2 conj(G_x) = G_x |G_x|^2, and the IM3 current at the IF is (3/4) A^3 (c1 g3 + c3 G_x |G_x|^2)
+against a fundamental c1 G_x A. Equal at the intercept:
 
-    A_IP3^2 = (4/3) |c1 G_x| / |c1 g3 + c3 G_x^3|
+    A_IP3^2 = (4/3) |c1 G_x| / |c1 g3 + c3 G_x |G_x|^2|
 
 and IIP3 is the available power of one tone of that EMF from the 100 ohm source. With the quad
 ideal (c3 = 0) the quad drops out: A_IP3^2 = (4/3) |G_x / g3|, the transconductor's own.
@@ -154,9 +155,9 @@ def gain_db(g_x, c1, z_if):
 
 
 def iip3_dbm(g_x, g3, c1, c3=0.0, r_source=R_SOURCE):
-    """IIP3, dBm of one tone's available power: A_IP3^2 = (4/3) |c1 G_x| / |c1 g3 + c3 G_x^3|."""
+    """IIP3, dBm of one tone's available power: A_IP3^2 = (4/3) |c1 G_x| / |c1 g3 + c3 G_x |G_x|^2|."""
     _finite("iip3", g_x, g3, c1, c3)
-    den = abs(c1 * g3 + c3 * g_x ** 3)
+    den = abs(c1 * g3 + c3 * g_x * abs(g_x) ** 2)
     if den == 0 or abs(c1 * g_x) == 0:
         raise ModelError("iip3: no third-order term, or no fundamental")
     a_ip3 = math.sqrt(4.0 / 3.0 * abs(c1 * g_x) / den)

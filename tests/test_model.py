@@ -118,3 +118,28 @@ def test_fit_cubic_refuses_levels_that_are_not_a_weak_cubic():
         model.fit_cubic(emf[::-1], fund, im3)
     with pytest.raises(model.ModelError):        # a missing level
         model.fit_cubic(emf[:1], fund[:1], im3[:1])
+
+
+def test_quad_cubic_sees_the_pair_current_as_gx_times_its_magnitude_squared():
+    """A delayed cubic pair (complex G_x) into a cubic quad: the IM3 goes as E1^2 conj(E2), so the
+    quad's term is c3 G_x |G_x|^2, not c3 G_x^3; the two differ by twice G_x's phase."""
+    a1, a3, c1, c3 = 0.02, -0.5, 0.6, -30000.0   # the quad's term as large as the pair's
+    tau = 1 / (8 * F1)                          # 45 degrees at the tones: G_x^3 would turn by 90
+    amp = (0.005, 0.01)
+    t = np.arange(0, 200e-9, 1 / 64e9)
+
+    def run(a):
+        v = a * (np.cos(2 * math.pi * F1 * (t - tau)) + np.cos(2 * math.pi * F2 * (t - tau)))
+        i = a1 * v + a3 * v ** 3                # the pair's output, delayed
+        out = c1 * i + c3 * i ** 3              # the quad
+        at = lambda x, f: 2 * np.mean(x * np.exp(-2j * math.pi * f * t))  # noqa: E731
+        return at(i, F1), at(i, 2 * F1 - F2), at(out, F1), at(out, 2 * F1 - F2)
+
+    runs = [run(a) for a in amp]
+    g_x, g3 = model.fit_cubic(amp, [r[0] for r in runs], [r[1] for r in runs])
+    f_out, im3_out = runs[0][2], runs[0][3]
+    want = model.available_power_dbm(math.sqrt(amp[0] ** 2 * abs(f_out) / abs(im3_out)))
+    assert model.iip3_dbm(g_x, g3, c1, c3) == pytest.approx(want, abs=0.05)
+    wrong = abs(c1 * g3 + c3 * g_x ** 3)        # the G_x^3 form reads another intercept here
+    got_wrong = model.available_power_dbm(math.sqrt(4 / 3 * abs(c1 * g_x) / wrong))
+    assert abs(got_wrong - want) > 0.5
