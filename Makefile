@@ -49,3 +49,10 @@ results:
 
 ci:
 	bash .ci/run
+
+# The datasheet, docs/datasheet.md with its plots docs/datasheet_*.png, from the last sign-off run
+# of both configurations and build/gds/hoplin.gds (docs/datasheet.py, python3 with matplotlib:
+# docs/requirements.txt; the GDS read with KLayout's Python); RUN names that run in the datasheet.
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) docs/datasheet.py --run "$(RUN)" --gds build/gds/hoplin.gds --klayout-python $(PYTHON_EXE) build/signoff/hoplin build/signoff/hoplin_layout

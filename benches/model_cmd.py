@@ -30,6 +30,10 @@ respells decks, not command benches), run one after the other, one thread each:
          gain at 1.9 GHz, output impedances at 100 MHz and 1.9 GHz, .noise at 1.9 GHz (F_held).
   conv   the whole mixer's conversion transient (the conv bench's stimulus, 110 ns, one DFT over
          60 to 110 ns), for comparison only: no figure of it enters the model.
+  twotone  the whole mixer's two-tone (the twotone bench's tones, 1.895 and 1.905 GHz, at its
+         upper level, -30 dBm a tone; 300 ns, one DFT over 100 to 300 ns), for comparison only:
+         the transistors' IIP3 of the worse IM3 side at that level (the twotone bench holds the
+         3:1 slope between two levels; this run has one).
 
 The model (hoplin/model.py):
   alpha(dV) = i_if(dV) / G_x; c1 = the Fourier coefficient a_-1 of alpha(dV(t)) over the LO run;
@@ -38,8 +42,8 @@ The model (hoplin/model.py):
   model's gain for the transistors' conversion gain); offset = the mean IF difference of lo.
 Currents are differential halves, i = (i_p - i_n) / 2, and voltages differential, v_p - v_n.
 
-It prints gain_db, gain_tr_db (conv), gain_error_db (|gain_db - gain_tr_db|), iip3_dbm, nf_dsb_db,
-offset_mv and the fitted parameters, and writes every fit input to model_fit.json in $SIGNOFF_DIR.
+It prints gain_db, gain_tr_db (conv), gain_error_db (|gain_db - gain_tr_db|), iip3_dbm, iip3_tr_dbm
+(twotone), iip3_error_db (|iip3_dbm - iip3_tr_dbm|), nf_dsb_db, offset_mv and the fitted parameters, and writes every fit input to model_fit.json in $SIGNOFF_DIR.
 Any failed run, missing vector, refused fit or hold that does not read back exits non-zero.
 """
 
@@ -70,6 +74,8 @@ LO_WINDOW = (40e-9, 60e-9)
 GM_WINDOW = (15e-9, 40e-9)
 QUAD_WINDOW = (100e-9, 125e-9)
 CONV_WINDOW = (60e-9, 110e-9)
+TT_TONES = (1.895e9, 1.905e9)            # the twotone bench's tones (5 MHz bins: 200 ns)
+TT_WINDOW = (100e-9, 300e-9)
 SOURCE_V2 = 4 * measure.K_B * measure.T_REF * 100.0   # the 100 ohm source at 290 K, V^2/Hz
 
 HEAD = """\
@@ -248,6 +254,26 @@ class Bench:
         return measure.conversion_gain_db(d["time"], d["v(ifp)"] - d["v(ifn)"], EMF_CONV, F_IF, *CONV_WINDOW)
 
 
+    def twotone(self):
+        f1, f2 = TT_TONES
+        sines = f"(sin(2*pi*{f1:.6g}*time) + sin(2*pi*{f2:.6g}*time))"
+        rf = (f"BRFP erfp 0 V = {EMF_TONE[0] / 2}*min(time/tr,1)*{sines}\n"
+              f"BRFN erfn 0 V = {-EMF_TONE[0] / 2}*min(time/tr,1)*{sines}\n"
+              "RRFP erfp rfp 50\nRRFN erfn rfn 50\n")
+        self.run("twotone", rf + LO_ON + IF_LOAD, ["tran 5p 300n 0 10p", "wrdata twotone.dat v(ifp) v(ifn)"],
+                 ["twotone.dat"])
+        d = self.table("twotone.dat", ["time", "v(ifp)", "v(ifn)"])
+        t, v = d["time"], d["v(ifp)"] - d["v(ifn)"]
+        t0, t1 = TT_WINDOW
+        fund = abs(measure.tone(t, v, f1 - F_LO, t0, t1))
+        im3 = max(abs(measure.tone(t, v, 2 * f1 - f2 - F_LO, t0, t1)),
+                  abs(measure.tone(t, v, 2 * f2 - f1 - F_LO, t0, t1)))
+        if not fund > 0 or not im3 > 0:
+            raise measure.MeasureError("twotone: no fundamental or no IM3 at the IF")
+        # fund = G A, im3 = k A^3: they meet at A_IP3 = A sqrt(fund / im3)
+        return model.available_power_dbm(EMF_TONE[0] * math.sqrt(fund / im3))
+
+
 def held_rows(path):
     """The held sweep's table: one (real, imag) line a point under repeated headers (appendwrite)."""
     rows = []
@@ -295,11 +321,14 @@ def fit(bench):
     a_eff = measure.a_eff(nz["a_rf"], nz["z_if"], nz["z_rf"])
     nf = measure.nf_dsb(f_held, a_eff, 10 ** (gain_db / 20))
     gain_tr = bench.conv()
+    iip3_tr = bench.twotone()
     figures = {
         "gain_db": gain_db,
         "gain_tr_db": gain_tr,
         "gain_error_db": abs(gain_db - gain_tr),
         "iip3_dbm": iip3,
+        "iip3_tr_dbm": iip3_tr,
+        "iip3_error_db": abs(iip3 - iip3_tr),
         "nf_dsb_db": measure.db10(nf),
         "offset_mv": lo["offset_mv"],
         "gx_ms": 1e3 * abs(g_x),

@@ -44,6 +44,9 @@ def load(run_dir):
     need = {"row", "where", "value", "unit"}
     if not rows or not need <= set(rows[0]):
         raise ResultsError(f"{run_dir}/spec/values.csv: no rows, or not the columns {sorted(need)}")
+    for n, r in enumerate(rows, 2):   # csv gives a short line None fields, a long one a None key
+        if None in r or any(v is None for v in r.values()):
+            raise ResultsError(f"{run_dir}/spec/values.csv:{n}: not one field a column")
     return checks, rows
 
 

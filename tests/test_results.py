@@ -84,3 +84,11 @@ def test_layout_checks_one_line_each_with_their_verdict(tmp_path):
     text = p.read_text()
     assert "| drc (hoplin) |  |  |  |  |  |  | layout | met: no violation |" in text
     assert "| lvs (hoplin) |  |  |  |  |  |  | layout | FAILED: 3 nets differ |" in text
+
+
+@pytest.mark.parametrize("line", [("gain", "tt", "5.0"), ("gain", "tt", "5.0", "dB", "c", "extra")])
+def test_short_or_long_csv_line_fails(tmp_path, line):
+    run = tmp_path / "run"
+    make_run(run, [{"name": "gain", "status": "pass", "text": "5 dB (at least 3) at tt"}], [line])
+    with pytest.raises(results.ResultsError):
+        results.load(run)

@@ -400,3 +400,54 @@ of the project.
     its own temporary folder and removes it afterwards; tests/test_layout.py starts six drawings
     together and needs all six to finish with the same cell (it fails on the old script). The
     drawing is unchanged (KLayout's LayoutDiff of the old and new GDS: equal).
+
+## The behavioural model (benches/model_cmd.py, hoplin/model.py)
+
+Figures below are from `signoff sim signoff/hoplin.toml model --corner C` on the extracted mixer
+(commit 8d3a0c4's layout) and from block decks run by hand on the same extracted netlist at tt
+(called "hand runs"); the CI figures are in the README's table.
+
+30. **The quasi-static quad missed the mixer's distortion by 4 to 5 dB** (hand runs, tt, tones
+    1.88 and 1.92 GHz, -30 and -24 dBm a tone). The RF pair alone, xa and xb forced: +7.3 dBm.
+    The pair and the quad with the gates held and the IF pins at AC ground: +5.6 dBm held at
+    0.4 V, +6.0 dBm at 0.03 V, +6.7 dBm at 0.4 V with the IF load; no held state came near the
+    whole mixer with the LO running, +1.5 dBm at these tones (and +0.19 dBm at the
+    specification's 1.895 and 1.905 GHz, twotone bench). Cause: the quad's distortion is dynamic.
+    RF and LO are at nearly one frequency, so a frozen state is never seen for a whole RF period,
+    and xa swings by 61 mV at twice the LO (its mean rises from 0.43 V at rest to 0.51 V with the
+    LO running). Fix: the quad's cubic comes from a block run of the quad and load with the LO
+    running, driven at xa and xb by the differential current that the pair delivers (the "quad"
+    run). The issue's held sweep "at two RF levels" for the quad's cubic was this first attempt;
+    the held sweep now serves the steering alpha(dV) and the conversion factor only.
+31. **The first model gain read 0.7 dB high** (hand runs, tt: 5.86 dB against conv's 5.16 dB).
+    Cause: Z_IF came from the quad held at +/-0.3 V (469 ohm at 100 MHz); with the LO running the
+    quad's output impedance is lower (434 ohm). Fix: the IF test current rides in the LO-only
+    run. Then the model reads 5.19 dB against 5.16 at tt and 4.92 against 4.87 at ss_hot
+    (gain_error_db 0.03 and 0.05). The conversion factor from the held sweep, c1 = 0.535 at tt,
+    agrees with the quad run's own current conversion (0.529) within 0.1 dB, so the frozen
+    steering serves the gain where it does not serve the distortion. The LO reaches +/-0.48 V at
+    the gates (tt), past the planned +/-0.4 V sweep: the sweep spans +/-0.6 V.
+32. **The model's IIP3 stays 1.5 to 2.2 dB above the transistors' two-tone** (design review R3's
+    1 dB), after three attempts:
+    1. quasi-static quad (item 30): about +6 dBm at tt, 5.5 dB off;
+    2. the quad run with the LO running plus the pair's own cubic (the bench as committed):
+       +1.65 dBm at tt against +0.19 dBm (1.46 dB), +1.55 against -0.64 dBm at ss_hot (2.2 dB);
+    3. the quad driven by the pair's whole short-circuit current (hand runs, tt, at the
+       specification's tones: every line of the forced pair's currents at 10 MHz, 2 f and the
+       tones, common mode included, injected at xa and xb): +3.08 dBm, further off than 2
+       (the differential drive alone read +2.74 dBm).
+    What none of them carries is the pair's drain seeing xa: forcing xa with its LO-running
+    waveform (hand run, tones 1.88 and 1.92 GHz) moved the pair's own intercept from +8.9 to
+    +7.5 dBm and put IM3 on the sidebands 2 f_LO away, which the quad folds back; a frozen pair
+    driving a current-driven quad cannot hold that cross term. Tone spacing is a second, smaller
+    part: the whole mixer reads +1.5 dBm at 40 MHz spacing and +0.19 dBm at 10 MHz, while the
+    blocks alone move less (quad +2.1 to +2.6 against +2.7 dBm; pair +8.9 at both). Kept as the
+    project row model_iip3_agreement, unmet and pending with its best figure; the specification's
+    iip3 row (model, at least -4 dBm) is met with about 5.5 dB to spare.
+33. **No model fault yet.** The model's IIP3 has about 5.5 dB over the specification's -4 dBm at
+    its worst corner, so the slip must cost that much while the operating point holds. Tried:
+    the degeneration length shared by Rs, RSR and RNB set to 0.5 um instead of 1.7 um, alike in
+    the schematic and the layout script: the redrawn layout lost LVS (the shorter Rs row moved a
+    shape; net pre merged with VSS, xgm.ga gone), so its extracted model figure (-0.71 dBm at
+    ss_hot, gain +3.3 dB) is void; the width set tenfold (Rs 200 um, the replicas 5 um): the layout
+    script refused it (Metal2 runs of sr and vbn cross). Pending.
