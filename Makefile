@@ -8,6 +8,9 @@
 #   make crossings   each block's shortest bench at the five crossings, outside CI
 #   make results     the README's results table from the last sign-off run of both configurations
 #                    (docs/results.py; RUN names that run in the README)
+#   make datasheet   docs/datasheet.md and its plots from the last sign-off run (docs/datasheet.py)
+#   make records     the records too long for CI: P1dB and the two-tone sweep at four corners, 100
+#                    mismatch samples at ss_hot (records/; docs/records.md by make records-doc)
 #   make ci          what CI runs on a clean clone
 
 PYTHON ?= python3
@@ -41,6 +44,40 @@ CROSSINGS_JOBS ?= 4
 crossings: gds
 	$(PYTHON) crossings/run.py --jobs $(CROSSINGS_JOBS) --out build/crossings --command "make crossings CROSSINGS_JOBS=$(CROSSINGS_JOBS)"
 	$(PYTHON) crossings/report.py --out build/crossings --doc docs/crossings.md
+
+# The records too long for CI (records/hoplin_records.toml), outside CI: input P1dB and the two-tone
+# sweep at tt, ss_cold, ss_hot and ff_hot, and gain and IIP3 of 100 fixed-seed mismatch samples at
+# ss_hot, on the extracted mixer; every run in its own folder under build/records, RECORDS_JOBS
+# ngspice runs at once (at most 4); a run that finished is not rerun (records/run.py). records-doc
+# writes docs/records.md and its plots (records/report.py; RECORDS_MODEL=FILE, a CSV
+# corner,gain_db,iip3_dbm, draws the model's lines) and fails while any run is missing or failed.
+RECORDS_JOBS ?= 4
+RECORDS_MODEL ?=
+RECORDS_RUN = $(PYTHON) records/run.py --jobs $(RECORDS_JOBS) --out build/records
+
+.PHONY: records p1db twotone-sweep mm-record records-model records-doc
+
+records: gds
+	$(RECORDS_RUN) --command "make records RECORDS_JOBS=$(RECORDS_JOBS)"
+	$(MAKE) records-doc
+
+p1db: gds
+	$(RECORDS_RUN) --bench p1db --command "make p1db RECORDS_JOBS=$(RECORDS_JOBS)"
+
+twotone-sweep: gds
+	$(RECORDS_RUN) --bench twotone_sweep --command "make twotone-sweep RECORDS_JOBS=$(RECORDS_JOBS)"
+
+mm-record: gds
+	$(RECORDS_RUN) --bench mm_record --command "make mm-record RECORDS_JOBS=$(RECORDS_JOBS)"
+
+# The model's gain and IIP3 a corner from the last sign-off run (records/model_csv.py), for
+# make records-doc RECORDS_MODEL=build/records/model.csv.
+records-model:
+	$(PYTHON) records/model_csv.py build/signoff/hoplin build/records/model.csv
+
+records-doc:
+	$(PYTHON) records/report.py --out build/records --doc docs/records.md --plots docs \
+		$(if $(RECORDS_MODEL),--model $(RECORDS_MODEL)) --command "make records-doc$(if $(RECORDS_MODEL), RECORDS_MODEL=$(RECORDS_MODEL))"
 
 RUN ?= the last `make signoff`
 

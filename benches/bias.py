@@ -13,27 +13,15 @@ vos_mv, the mean of V(IFP) - V(IFN), which is the IF offset when the run carries
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from hoplin import measure  # noqa: E402
+from hoplin import measure, spice  # noqa: E402
 
 T0, T1 = 60e-9, 100e-9
-
-
-def printed(log, name):
-    """A value that the deck printed as 'name = number' in its log."""
-    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", log)
-    if len(found) != 1:
-        raise measure.MeasureError(f"bias: the run log has {len(found)} lines '{name} = ...', need one")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise measure.MeasureError(f"bias: '{name} = {found[0]}' is no number") from None
 
 
 def one_of(d, names, path):
@@ -46,7 +34,7 @@ def one_of(d, names, path):
 
 def main(folder):
     folder = Path(folder)
-    vdsat = printed((folder / "run.log").read_text(errors="replace"), "m1_vdsat_v")
+    vdsat = spice.printed((folder / "run.log").read_text(errors="replace"), "m1_vdsat_v")
     d = measure.read_table(folder / "bias.dat", need=["time", "v(xdut.xa)", "v(xdut.xb)", "v(ifp)", "v(ifn)",
                                                       "ia", "ib"])
     v_s1 = one_of(d, ["v(xdut.xgm.s1)", "v(xdut.xgm_s1)"], folder / "bias.dat")

@@ -130,7 +130,7 @@ def main(argv):
     flat, dut_lines = netlist.dut(os.environ["SIGNOFF_NETLIST"], top_file=ROOT / "cells" / "hoplin.spice")
     log = run(folder, deck(flat, dut_lines, header))
     for name in OP_LINES:
-        print(f"{name} = {bias.printed(log, name)!r}")
+        print(f"{name} = {spice.printed(log, name)!r}")
     bias.main(folder)
 
 

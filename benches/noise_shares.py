@@ -78,13 +78,6 @@ def run(folder, deck_text):
     return log
 
 
-def printed(log, name):
-    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", log)
-    if len(found) != 1:
-        raise measure.MeasureError(f"noise_shares: the run log has {len(found)} lines '{name} = ...', need one")
-    return float(found[0])
-
-
 def shares(folder, groups):
     """{device: share of the total output noise power}, and the total's density (V/sqrt(Hz))."""
     total, out = None, {}
@@ -115,7 +108,7 @@ def main():
     groups = {name: netlist.mixer_parts(flat, name) for name in netlist.MIXER}
     groups["rif"] = []  # the bench's IF load resistor RIF: onoise_rif
     log = run(folder, deck(flat, dut_lines, header, groups))
-    held_p, held_n = printed(log, "held_p"), printed(log, "held_n")
+    held_p, held_n = spice.printed(log, "held_p"), spice.printed(log, "held_n")
     if abs(held_p - HOLD_V) > HOLD_TOL or abs(held_n + HOLD_V) > HOLD_TOL:
         raise measure.MeasureError(f"the quad's gates do not read their hold: {held_p:+.4f}, {held_n:+.4f} V "
                                    f"(want +/-{HOLD_V} V)")

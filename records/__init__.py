@@ -1,0 +1,1 @@
+"""Hoplin records too long for CI: runner, post scripts, arithmetic and report (make records)."""

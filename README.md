@@ -10,7 +10,9 @@ it returns to full gain in well under a microsecond.
 
 Where it stands: every block is on transistors, the whole mixer is drawn (one klayout.db script),
 and every bench runs on the netlist extracted from that drawing, at four corners and under
-mismatch. The behavioural model and the datasheet are still to come (see "What is not done").
+mismatch. A behavioural model is fitted at each corner from block runs on that extracted netlist,
+and the datasheet (docs/datasheet.md, `make datasheet`) is made from the sign-off run. What is not
+done is listed below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -117,6 +119,22 @@ docs/crossings.md) ran on the padded schematic before the mixer was drawn; two m
 4.5 dB gain budget (ff 1.08 V 85 C and ss 1.08 V 85 C, both with bcs passives) and meet the
 specification's 3 dB.
 
+## The model
+
+`hoplin/model.py` reads like its equations: the RF pair's differential current G_x e + g3 e^3
+(xa and xb forced at their LO-running level), the quad's steering alpha(dV) from a held sweep of
+its gates and its Fourier coefficient over the LO-only gate waveform (c1), the IF output impedance
+with the quad switching (Z_IF), so gain = |G_x| |c1| |Z_IF|; the third order adds the pair's cubic,
+carried by the quad, to the quad's own cubic measured with the LO running and the pair's current
+driven into xa and xb: A_IP3^2 = (4/3) |c1 G_x| / |c1 g3 + c3 G_x |G_x|^2|. The noise figure is the
+noise bench's held estimate with the model's gain, and the offset the LO-only run's mean IF
+difference. The command bench `model` (benches/model_cmd.py) makes every block run on the netlist
+under test at the corner, logs the fit's inputs (model_fit.json in its run folder) and then runs
+the whole mixer's conversion transient and two-tone to compare; no figure of those enters the fit.
+The model meets the specification's gain agreement (0.5 dB) and IIP3 (at least -4 dBm); its IIP3
+reads 0.5 to 2.6 dB above the transistors' own two-tone, against the review's 1 dB (design notes,
+items 30 to 32).
+
 ## Use
 
     make mixer       # draws the mixer, then conv and noise at typical on the extracted netlist
@@ -124,6 +142,8 @@ specification's 3 dB.
     make gds         # build/gds/hoplin.gds from layout/hoplin.py
     make signoff     # the whole sign-off of both configurations, one after the other (about 45 minutes)
     make results     # this README's results table from the last sign-off run
+    make datasheet   # docs/datasheet.md and its plots from the last sign-off run (matplotlib:
+                     # docs/requirements.txt)
     make layout-png  # docs/layout.png
     make crossings   # each block's shortest bench at the five crossings, outside CI
     make ci          # what CI runs on a clean clone (.ci/run)
@@ -146,8 +166,10 @@ at; the 120-minute limit holds.
 
 `signoff/pending` lists every row that is not met and every part not built, with its reason and
 best figure; CI prints it. In short:
-- not built: the behavioural model (so the specification's IIP3 and model-agreement rows are not
-  measured), P1dB, the model's planted fault, the datasheet;
+- not built: the model's planted fault (design notes, item 33: the slips tried did not cross the
+  specification's IIP3 limit with the operating point held, or broke the redrawn layout);
+- missed after three recorded attempts: the model's IIP3 within 1 dB of the transistors' two-tone
+  at every corner (design notes, item 32);
 - missed after three recorded attempts: I0 and M1's margin under mismatch at ss_cold, the plan's
   +2 dBm IIP3 budget at tt (+0.19 dBm) and its 4.5 dB gain budget at ff_hot (4.02 dB); the
   specification's own limits on gain, noise and the transistors' IIP3 are met at every corner;
@@ -160,14 +182,16 @@ best figure; CI prints it. In short:
 - `cells/`: the five blocks and the top level (SPICE subcircuits).
 - `layout/`: hoplin.py (the whole mixer's layout script) and png.py (the picture).
 - `benches/`: one ngspice deck and one post script a bench; command benches (bias_cmd.py,
-  noise_shares.py) that find devices in the extracted netlist; `fixture.spice` is the bench's
+  noise_shares.py, model_cmd.py) that write their own decks for the extracted netlist; `fixture.spice` is the bench's
   50 uA reference (a kit PMOS mirror output), not part of the IP.
 - `hoplin/measure.py`: the measurement code (gain from an IF spectrum, wake-up and start-up times,
-  the noise-figure arithmetic, two-tone intercepts); `hoplin/netlist.py`: device finding in a
-  netlist; `tests/`: their tests, self-written decks and netlists in `tests/cases/`, the planted
+  the noise-figure arithmetic, two-tone intercepts); `hoplin/model.py`: the behavioural model;
+  `hoplin/netlist.py`: device finding in a netlist; `hoplin/spice.py`: the command benches'
+  ngspice runner; `tests/`: their tests, self-written decks and netlists in `tests/cases/`, the planted
   faults in `tests/faults/`.
 - `signoff/`: the two sign-off configurations, the locked limits' copies, the pending list.
 - `crossings/`: the crossings' configuration, runner and report.
 - `docs/`: review.md (each review finding, the test or run that covers it, its state),
   design-notes.md (each design failure met, with its cause and fix), crossings.md, layout.png,
-  results.py (this README's results table).
+  results.py (this README's results table), datasheet.md with datasheet.py (its generator) and
+  its plots.

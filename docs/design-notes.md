@@ -427,11 +427,12 @@ Figures below are from `signoff sim signoff/hoplin.toml model --corner C` on the
     agrees with the quad run's own current conversion (0.529) within 0.1 dB, so the frozen
     steering serves the gain where it does not serve the distortion. The LO reaches +/-0.48 V at
     the gates (tt), past the planned +/-0.4 V sweep: the sweep spans +/-0.6 V.
-32. **The model's IIP3 stays 1.5 to 2.2 dB above the transistors' two-tone** (design review R3's
-    1 dB), after three attempts:
+32. **The model's IIP3 stays 0.5 to 2.6 dB above the transistors' two-tone** (design review R3's
+    1 dB; CI run on commit 359818f: 1.46, 0.48, 2.06 and 2.61 dB at tt, ss_cold, ss_hot and
+    ff_hot, met at ss_cold only), after three attempts:
     1. quasi-static quad (item 30): about +6 dBm at tt, 5.5 dB off;
     2. the quad run with the LO running plus the pair's own cubic (the bench as committed):
-       +1.65 dBm at tt against +0.19 dBm (1.46 dB), +1.55 against -0.64 dBm at ss_hot (2.2 dB);
+       +1.65 dBm at tt against +0.19 dBm (1.46 dB), +2.38 against -0.24 dBm at ff_hot (2.61 dB);
     3. the quad driven by the pair's whole short-circuit current (hand runs, tt, at the
        specification's tones: every line of the forced pair's currents at 10 MHz, 2 f and the
        tones, common mode included, injected at xa and xb): +3.08 dBm, further off than 2
