@@ -452,3 +452,13 @@ Figures below are from `signoff sim signoff/hoplin.toml model --corner C` on the
     shape; net pre merged with VSS, xgm.ga gone), so its extracted model figure (-0.71 dBm at
     ss_hot, gain +3.3 dB) is void; the width set tenfold (Rs 200 um, the replicas 5 um): the layout
     script refused it (Metal2 runs of sr and vbn cross). Pending.
+
+## CI time with the model
+
+34. **The wake bench timed out** (.ci/run on a clean clone of commit 359818f, run beside the
+    records' four ngspice runs: load 12 on 8 cores; 79 minutes in all, the spec part 73): "ngspice
+    had not finished after 30 minutes" at every corner, signoff's default limit for one run. The
+    wake run takes about 17 minutes on a machine that CI alone loads (earlier CI runs), and the
+    model bench adds four runs of about 10 minutes each. Fix: the wake bench is given 60 minutes
+    (`minutes` in signoff/hoplin.toml); nothing else about it changed. In that run the planted
+    faults were both caught and every other row read as before.
