@@ -5,7 +5,9 @@
 Each CONFIG_RUN_DIR is a folder that `signoff run` left (build/signoff/NAME): its report.json
 gives each row's state as signoff judged it, with the limit it printed, and spec/values.csv the
 figure at each corner or sample, and its drc, lvs and pex checks (where it has them) one line each.
-SOURCE says where the figures come from ("extracted", "schematic").
+SOURCE says where the figures come from ("extracted", "schematic"); a row whose figure the model
+bench prints (figure = "model.*" in the configuration or its locked limits) reads "model, fitted on"
+SOURCE.
 The table replaces what lies between the README's two marker lines; the first marker names this
 script and the run (--run). It judges nothing itself: the state column is signoff's.
 """
@@ -15,6 +17,7 @@ import csv
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -25,6 +28,22 @@ END = "<!-- end of results table -->"
 
 class ResultsError(Exception):
     pass
+
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIGS = (ROOT / "signoff" / "hoplin.limits.toml", ROOT / "signoff" / "hoplin.toml")
+
+
+def model_rows(configs=CONFIGS):
+    """The rows whose figure the model bench prints."""
+    names = set()
+    for path in configs:
+        try:
+            conf = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as err:
+            raise ResultsError(f"{path}: cannot read ({err})") from None
+        names |= {r["name"] for r in conf.get("spec", []) if str(r.get("figure", "")).startswith("model.")}
+    return names
 
 
 def fmt(x):
@@ -90,6 +109,7 @@ def limit_of(text):
 def table(runs):
     lines = ["| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | state |",
              "|---|---|---|---|---|---|---|---|---|"]
+    model = model_rows()
     for run_dir, source in runs:
         checks, rows = load(run_dir)
         units = {r["row"]: r["unit"] for r in rows}
@@ -104,7 +124,8 @@ def table(runs):
                 state = "missed: pending" if c else "not measured: pending"
             else:
                 state = "FAILED"
-            lines.append(row_line(name, limit_of(text), units.get(name, ""), c, source if c else "", state))
+            src = (f"model, fitted on {source}" if name in model else source) if c else ""
+            lines.append(row_line(name, limit_of(text), units.get(name, ""), c, src, state))
         for check in ("drc", "lvs", "pex"):
             for it in checks.get(check, {}).get("items", []):
                 ok = it.get("status") == "pass"
@@ -116,8 +137,8 @@ def table(runs):
                 continue
             name, said, text = m.group(1), m.group(2), m.group(3) or ""
             c = cells(name, rows)
-            lines.append(row_line(f"{name} (stretch)", limit_of(text), units.get(name, ""), c,
-                                  source if c else "", said))
+            src = (f"model, fitted on {source}" if name in model else source) if c else ""
+            lines.append(row_line(f"{name} (stretch)", limit_of(text), units.get(name, ""), c, src, said))
     return "\n".join(lines)
 
 

@@ -92,3 +92,18 @@ def test_short_or_long_csv_line_fails(tmp_path, line):
     make_run(run, [{"name": "gain", "status": "pass", "text": "5 dB (at least 3) at tt"}], [line])
     with pytest.raises(results.ResultsError):
         results.load(run)
+
+
+def test_model_rows_say_so(tmp_path):
+    assert {"iip3", "iip3_stretch", "model_gain", "model_iip3_agreement"} <= results.model_rows()
+    assert "conv_gain" not in results.model_rows()
+    run = tmp_path / "run"
+    make_run(run, [{"name": "iip3", "status": "pass", "text": "1.6 dBm (at least -4) at ss_cold"}],
+             [("iip3", "tt", "1.6", "dBm", "c")])
+    p = readme(tmp_path)
+    results.main([f"{run}=extracted", "--run", "run A", "--readme", str(p)])
+    assert "| iip3 | at least -4 | dBm | 1.6 |  |  |  | model, fitted on extracted | met |" in p.read_text()
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[spec]\n")
+    with pytest.raises(results.ResultsError):
+        results.model_rows([bad])

@@ -66,19 +66,20 @@ Rows with 3-sigma figures are mean +/- 3 sigma of 24 fixed-seed mismatch samples
 give the least and greatest sample. `hoplin_layout` rows are the drawn mixer's own configuration
 (DRC, LVS and the extracted gain).
 
-<!-- results table: made by docs/results.py from the CI run of 2026-12-25 (.ci/run on a clean clone of commit 0242385, empty HOME, 40.1 minutes on 8 cores) -->
+<!-- results table: made by docs/results.py from the CI run of 2026-12-25 (.ci/run on a clean clone of commit 058ba8a, empty HOME, 53.2 minutes on 8 cores) -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | state |
 |---|---|---|---|---|---|---|---|---|
 | mixes_tt | at least 3 | dB | 5.16 |  |  |  | extracted | met |
 | conv_gain | at least 3 | dB | 5.16 | 6.19 | 4.868 | 4.019 | extracted | met |
 | nf_dsb | at most 13 | dB | 9.417 | 8.234 | 10.21 | 10.4 | extracted | met |
-| iip3 |  |  |  |  |  |  |  | not measured: pending |
-| model_gain |  |  |  |  |  |  |  | not measured: pending |
+| iip3 | at least -4 | dBm | 1.65 | 0.5226 | 1.549 | 2.375 | model, fitted on extracted | met |
+| model_gain | at most 0.5 | dB | 0.03261 | 0.05558 | 0.0542 | 0.02073 | model, fitted on extracted | met |
 | wake | at most 1 | us | 0.14 | 0.18 | 0.16 | 0.11 | extracted | met |
 | pd_current | at most 5 | uA | 0.0501 | 0.0343 | 0.0554 | 0.6695 | extracted | met |
 | startup | at most 2 | us | 0.083 | 0.0966 | 0.0969 | 0.0834 | extracted | met |
 | offset | at least -25, at most 25 | mV | -8.958 to 8.166 (3 sigma) |  |  |  | extracted | met |
 | power | at most 10 | mW | 7.705 |  |  |  | extracted | met |
+| model_iip3_agreement | at most 1 | dB | 1.463 | 0.4785 | 2.061 | 2.611 | model, fitted on extracted | missed: pending |
 | bias_i0 | at least 1.75, at most 2.37 | mA | 2.057 | 1.924 | 1.92 | 2.153 | extracted | met |
 | bias_m1_margin | at least 0.1 | V | 0.1906 | 0.1093 | 0.1221 | 0.2516 | extracted | met |
 | bias_sw_vds | at least 0.2 | V | 0.3113 | 0.2626 | 0.2348 | 0.3946 | extracted | met |
@@ -96,7 +97,7 @@ give the least and greatest sample. `hoplin_layout` rows are the drawn mixer's o
 | wake_pulse_max | at most 100 | ns | 59.95 | 86.39 | 79.02 | 45.3 | extracted | met |
 | offset_systematic | at least -2, at most 2 | mV | -0.0967 | -0.1164 | -0.1129 | -0.0803 | extracted | met |
 | nf_dsb_stretch (stretch) | at most 10 | dB | 9.417 |  |  |  | extracted | met |
-| iip3_stretch (stretch) |  |  |  |  |  |  |  | not measured |
+| iip3_stretch (stretch) | at least 0 | dBm | 1.65 | 0.5226 | 1.549 | 2.375 | model, fitted on extracted | met |
 | conv_gain_drawn | at least 3 | dB | 5.16 | 6.19 | 4.868 | 4.019 | extracted | met |
 | corners |  |  |  |  |  |  |  | met: tt, ss_cold, ss_hot, ff_hot |
 | drc (hoplin) |  |  |  |  |  |  | layout | met: no violation |
@@ -113,6 +114,14 @@ The noise figure is an estimate, as the specification defines it: ngspice has no
 analysis, so .noise runs at 1.9 GHz with the quad held and the switching factor measured in the
 same bench is applied. On the padded schematic at tt the PMOS feeds make 16% of the output noise
 each, Rs 11% each, the bleeds 9%, M1 and M2 8% (noise_shares bench, schematic run).
+
+Records too long for CI (`make records`, docs/records.md, extracted, run on 2026-12-25): input
+P1dB -9.53, -10.43, -10.47 and -8.41 dBm at tt, ss_cold, ss_hot and ff_hot; the two-tone sweep
+from -40 to -20 dBm a tone extrapolates to -0.71 (ss_hot) to +0.17 dBm (tt) on the worse side,
+with the model's lines beside it; 100 fixed-seed mismatch samples at ss_hot read gain 4.86 dB
+(4.67 dB at mean - 3 sigma) and IIP3 -0.56 dBm (-1.09 dBm at mean - 3 sigma, one level, the 3:1
+slope assumed), so under mismatch the plan's -1 dBm budget, which its row holds at each corner
+without mismatch, is 0.09 dB short at 3 sigma.
 
 The five crossings of supply, temperature, process and passives (`make crossings`, outside CI,
 docs/crossings.md) ran on the padded schematic before the mixer was drawn; two miss the plan's
@@ -140,12 +149,13 @@ items 30 to 32).
     make mixer       # draws the mixer, then conv and noise at typical on the extracted netlist
     make test        # the tests (the test command that CI calls)
     make gds         # build/gds/hoplin.gds from layout/hoplin.py
-    make signoff     # the whole sign-off of both configurations, one after the other (about 45 minutes)
+    make signoff     # the whole sign-off of both configurations, one after the other (about an hour)
     make results     # this README's results table from the last sign-off run
     make datasheet   # docs/datasheet.md and its plots from the last sign-off run (matplotlib:
                      # docs/requirements.txt)
     make layout-png  # docs/layout.png
     make crossings   # each block's shortest bench at the five crossings, outside CI
+    make records     # P1dB, two-tone sweep and 100 mismatch samples, outside CI (docs/records.md)
     make ci          # what CI runs on a clean clone (.ci/run)
 
 The benches need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy (and pytest
@@ -157,10 +167,12 @@ and judges it against the specification's limits (`signoff/hoplin.toml` includes
 Today `signoff/hoplin_layout.toml` ends SIGNOFF PASS (DRC, LVS, extraction and the drawn gain)
 and `signoff/hoplin.toml` ends SIGNOFF OPEN: everything that fails stands in `signoff/pending`.
 
-`.ci/run` took 40.1 minutes on 8 cores on a clean clone (the CI run named above): the extracted
-netlist has each finger as a device of its own, 404 MOS instances against 64 in the schematic,
-and ngspice's time follows that count (design notes, item 27). That is over the 30 minutes aimed
-at; the 120-minute limit holds.
+`.ci/run` took 53.2 minutes on 8 cores on a clean clone (the CI run named above; 40.1 minutes
+before the model bench, whose block runs, conversion transient and two-tone take about 10 minutes
+a corner): the extracted netlist has each finger as a device of its own, 404 MOS instances against
+64 in the schematic, and ngspice's time follows that count (design notes, items 27 and 34). That is
+over the 30 minutes aimed at; the 120-minute limit holds. The run used 385 CPU-minutes, so a
+machine with 2 cores would need over three hours, past that limit.
 
 ## What is not done
 
@@ -190,7 +202,8 @@ best figure; CI prints it. In short:
   ngspice runner; `tests/`: their tests, self-written decks and netlists in `tests/cases/`, the planted
   faults in `tests/faults/`.
 - `signoff/`: the two sign-off configurations, the locked limits' copies, the pending list.
-- `crossings/`: the crossings' configuration, runner and report.
+- `crossings/`: the crossings' configuration, runner and report; `records/`: the records'
+  configuration, benches, runner and report.
 - `docs/`: review.md (each review finding, the test or run that covers it, its state),
   design-notes.md (each design failure met, with its cause and fix), crossings.md, layout.png,
   results.py (this README's results table), datasheet.md with datasheet.py (its generator) and
