@@ -40,6 +40,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import results  # noqa: E402  (the README table's reader: report.json and values.csv)
+from hoplin import plots  # noqa: E402
 
 CORNERS = results.CORNERS
 PIN_LAYERS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
@@ -586,17 +587,7 @@ def _plt():
 
 
 def _save(fig, path, note, dpi=100):
-    fig.text(0.01, 0.005, note, fontsize=6, color="0.35", ha="left", va="bottom")
-    import io
-    import matplotlib.pyplot as plt
-    from PIL import Image
-    buf = io.BytesIO()
-    fig.savefig(buf, dpi=dpi, format="png")
-    plt.close(fig)
-    buf.seek(0)
-    # a 64-colour palette: line art keeps its look at a third of the bytes
-    Image.open(buf).convert("RGB").quantize(colors=64).save(path, optimize=True)
-    size = Path(path).stat().st_size
+    size = plots.save_png(fig, path, note, dpi)
     if size > 60_000:
         raise DatasheetError(f"{path}: {size} bytes, over the 60 kB a plot may take")
 

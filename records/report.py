@@ -37,6 +37,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from hoplin import plots  # noqa: E402
 from records import analysis, results  # noqa: E402
 from records.analysis import RecordError  # noqa: E402
 from records.run import CONFIG, P1DB_LEVELS, SWEEP_LEVELS, plan  # noqa: E402
@@ -475,17 +476,8 @@ def plot_twotone(data, corners, path, note, model):
 
 
 def _save(fig, path, note, dpi=100):
-    """Save with the note at the foot; a 64-colour palette (Pillow, which matplotlib needs anyway)
-    keeps line art at about a third of the bytes."""
-    import io
-    import matplotlib.pyplot as plt
-    from PIL import Image
-    fig.text(0.01, 0.005, note, fontsize=6, color="0.35", ha="left", va="bottom")
-    buf = io.BytesIO()
-    fig.savefig(buf, dpi=dpi, format="png")
-    plt.close(fig)
-    buf.seek(0)
-    Image.open(buf).convert("RGB").quantize(colors=64).save(path, optimize=True)
+    """Save with the note at the foot, as a palette PNG (hoplin/plots.py)."""
+    plots.save_png(fig, path, note, dpi)
 
 
 # ---------------------------------------------------------------- main
