@@ -107,6 +107,14 @@ def two_tones(amp_param):
     return (f"{{{amp_param}}}*min(time/tr,1)*(sin(2*pi*{TONES[0]:.6g}*time) + sin(2*pi*{TONES[1]:.6g}*time))")
 
 
+def rf_source(emf, waveform):
+    """The differential 100 ohm RF source of the whole mixer's runs: EMF emf (V, differential)
+    times waveform, ramped in, half on each side through 50 ohm."""
+    return (f"BRFP erfp 0 V = {emf / 2}*min(time/tr,1)*{waveform}\n"
+            f"BRFN erfn 0 V = {-emf / 2}*min(time/tr,1)*{waveform}\n"
+            "RRFP erfp rfp 50\nRRFN erfn rfn 50\n")
+
+
 class Bench:
     """The decks of one netlist and corner, with the inner nets spelled as that netlist does."""
 
@@ -245,21 +253,16 @@ class Bench:
         return {n: spice.printed(log, n) for n in ("a_rf", "z_rf", "z_if", "n_rf")}
 
     def conv(self):
-        rf = (f"BRFP erfp 0 V = {EMF_CONV / 2}*min(time/tr,1)*sin(2*pi*{F_RF:.6g}*time)\n"
-              f"BRFN erfn 0 V = {-EMF_CONV / 2}*min(time/tr,1)*sin(2*pi*{F_RF:.6g}*time)\n"
-              "RRFP erfp rfp 50\nRRFN erfn rfn 50\n")
+        rf = rf_source(EMF_CONV, f"sin(2*pi*{F_RF:.6g}*time)")
         self.run("conv", rf + LO_ON + IF_LOAD, ["tran 5p 110n 0 10p", "wrdata conv.dat v(ifp) v(ifn)"],
                  ["conv.dat"])
         d = self.table("conv.dat", ["time", "v(ifp)", "v(ifn)"])
         return measure.conversion_gain_db(d["time"], d["v(ifp)"] - d["v(ifn)"], EMF_CONV, F_IF, *CONV_WINDOW)
 
-
     def twotone(self):
         f1, f2 = TT_TONES
         sines = f"(sin(2*pi*{f1:.6g}*time) + sin(2*pi*{f2:.6g}*time))"
-        rf = (f"BRFP erfp 0 V = {EMF_TONE[0] / 2}*min(time/tr,1)*{sines}\n"
-              f"BRFN erfn 0 V = {-EMF_TONE[0] / 2}*min(time/tr,1)*{sines}\n"
-              "RRFP erfp rfp 50\nRRFN erfn rfn 50\n")
+        rf = rf_source(EMF_TONE[0], sines)
         self.run("twotone", rf + LO_ON + IF_LOAD, ["tran 5p 300n 0 10p", "wrdata twotone.dat v(ifp) v(ifn)"],
                  ["twotone.dat"])
         d = self.table("twotone.dat", ["time", "v(ifp)", "v(ifn)"])

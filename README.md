@@ -60,7 +60,8 @@ inner nets that benches hold or probe (xquad_glop, xquad_glon, xa, xb, vbn, vbp,
 
 Every figure below is from the **extracted** mixer: the netlist that signoff extracts (Magic,
 capacitance only) from build/gds/hoplin.gds, sg13_lv transistors finger by finger, the kit's rppd
-and MIM. None comes from the model, which does not exist yet. The table is written by
+and MIM. Rows whose "from" column reads "model, fitted on extracted" are the behavioural model's
+(below), fitted from block runs on that netlist at the same corner. The table is written by
 docs/results.py (`make results`) from the run it names; the state column is signoff's verdict.
 Rows with 3-sigma figures are mean +/- 3 sigma of 24 fixed-seed mismatch samples; "samples" rows
 give the least and greatest sample. `hoplin_layout` rows are the drawn mixer's own configuration
@@ -142,7 +143,9 @@ under test at the corner, logs the fit's inputs (model_fit.json in its run folde
 the whole mixer's conversion transient and two-tone to compare; no figure of those enters the fit.
 The model meets the specification's gain agreement (0.5 dB) and IIP3 (at least -4 dBm); its IIP3
 reads 0.5 to 2.6 dB above the transistors' own two-tone, against the review's 1 dB (design notes,
-items 30 to 32).
+items 30 to 32). Its planted fault (tests/faults/rf_sources_tied.patch) ties the RF pair's sources
+alike in the schematic and the layout script: the operating point holds and the lost degeneration
+takes the model's IIP3 below -4 dBm, which the row iip3 must catch (design notes, item 33).
 
 ## Use
 
@@ -178,8 +181,6 @@ machine with 2 cores would need over three hours, past that limit.
 
 `signoff/pending` lists every row that is not met and every part not built, with its reason and
 best figure; CI prints it. In short:
-- not built: the model's planted fault (design notes, item 33: the slips tried did not cross the
-  specification's IIP3 limit with the operating point held, or broke the redrawn layout);
 - missed after three recorded attempts: the model's IIP3 within 1 dB of the transistors' two-tone
   at every corner (design notes, item 32);
 - missed after three recorded attempts: I0 and M1's margin under mismatch at ss_cold, the plan's

@@ -445,13 +445,29 @@ Figures below are from `signoff sim signoff/hoplin.toml model --corner C` on the
     blocks alone move less (quad +2.1 to +2.6 against +2.7 dBm; pair +8.9 at both). Kept as the
     project row model_iip3_agreement, unmet and pending with its best figure; the specification's
     iip3 row (model, at least -4 dBm) is met with about 5.5 dB to spare.
-33. **No model fault yet.** The model's IIP3 has about 5.5 dB over the specification's -4 dBm at
-    its worst corner, so the slip must cost that much while the operating point holds. Tried:
-    the degeneration length shared by Rs, RSR and RNB set to 0.5 um instead of 1.7 um, alike in
-    the schematic and the layout script: the redrawn layout lost LVS (the shorter Rs row moved a
-    shape; net pre merged with VSS, xgm.ga gone), so its extracted model figure (-0.71 dBm at
-    ss_hot, gain +3.3 dB) is void; the width set tenfold (Rs 200 um, the replicas 5 um): the layout
-    script refused it (Metal2 runs of sr and vbn cross). Pending.
+33. **The model fault took three slips.** The model's IIP3 has about 5.5 dB over the
+    specification's -4 dBm at its worst corner (+0.52 dBm at ss_cold), so the slip must cost that
+    much while the operating point holds (design review T3). Tried, each alike in the schematic
+    and the layout script:
+    1. the degeneration length shared by Rs, RSR and RNB set to 0.5 um instead of 1.7 um: the
+       redrawn layout lost LVS (the shorter Rs row moved a shape; net pre merged with VSS, xgm.ga
+       gone), so its extracted model figure (-0.71 dBm at ss_hot, gain +3.3 dB) is void; on the
+       schematic the model read -0.13 dBm at ss_hot, short of the limit, and M1's margin fell to
+       0.096 V, so the operating point did not hold either;
+    2. the same width set tenfold (Rs 200 um, the replicas 5 um): refused by the layout script
+       (Metal2 runs of sr and vbn cross);
+    3. the RF pair's sources tied (tests/faults/rf_sources_tied.patch): side b's devices and its
+       Rs on side a's source net, and in the layout script the two Metal2 source straps drawn as
+       one. At DC the two Rs in parallel carry both sides' current with the same drop, so nothing
+       moves; for the differential signal the shared source is a virtual ground and the
+       degeneration is gone. On the faulted copy (`signoff run signoff/hoplin_layout.toml --only
+       drc,lvs`, then `signoff sim signoff/hoplin.toml model` and `bias` at tt and ss_cold, all on
+       the extracted faulted copy): DRC and LVS pass; the bias rows read as on the mixer itself to
+       the fourth digit (I0 2.0569 and 1.9241 mA, M1's margin 0.1906 and 0.1093 V, switch Vds
+       0.3113 and 0.2626 V at tt and ss_cold); the model's IIP3 reads -4.97 dBm at tt and
+       -6.45 dBm at ss_cold (transistors' own two-tone -6.02 and -7.00 dBm) with the gain up to
+       10.6 and 12.2 dB, and fails the row iip3 at both. On the schematic at ss_cold: -6.20 dBm.
+       Kept as the [[fault]] that the row iip3 must catch.
 
 ## CI time with the model
 

@@ -25,7 +25,7 @@ Figures name their run:
 | R5 | The corners missed the worst case of gain, noise and wake-up | every locked row at tt, ss_cold, ss_hot and ff_hot in the extracted run | done: worst gain 4.02 dB and worst NF 10.40 dB, both at ff_hot since the IIP3 re-trade (bcs load resistors, hot devices) |
 | R6 | The wake bench would pass a dead or still-settling mixer | tests test_wake_exponential_known_answer, test_wake_bad_runs_raise, test_wake_late_dip_counts, test_wake_loud_sleeping_period_raises; the wake bench runs 2.1 us after the edge | done: wake 0.11 to 0.18 us (ss_cold), extracted run |
 | R7 | The precharge was an open-loop timed boost, tried after one long sleep | hoplin_wake's level-seeking precharge; duty bench (sleeps of 20, 100, 300 ns and long, PD re-asserted 20 ns into the pulse) with rows duty_wake, duty_sleep, wake_pulse_min, wake_pulse_max at four corners | done: worst wake 0.19 to 0.29 us, worst sleep 1.02 to 1.88 uA (the 20 ns sleep), pulse 45.3 to 86.4 ns, extracted run |
-| R8 | Once drawn, the model's block runs saw no extracted block | every bench, the model's among them, simulates the drawn mixer's extracted netlist (signoff/hoplin.toml lists the one cell hoplin with its layout); the model bench (benches/model_cmd.py) writes its block runs for $SIGNOFF_NETLIST with the netlist's own net names | partly done: the model's block runs are on the extracted mixer at four corners (row model_gain); a layout slip adding about 100 fF on xa has not been run through the model |
+| R8 | Once drawn, the model's block runs saw no extracted block | every bench, the model's among them, simulates the drawn mixer's extracted netlist (signoff/hoplin.toml lists the one cell hoplin with its layout); the model bench (benches/model_cmd.py) writes its block runs for $SIGNOFF_NETLIST with the netlist's own net names | done: the model's block runs are on the extracted mixer at four corners (row model_gain). The layout slip tests/cases/r8_xa_plate.patch (xa run out to a plate between VSS plates: 115 fF more on xa, extracted) through the model bench at tt: the model's IIP3 moves from +1.65 to +1.33 dBm and its gain from 5.19 to 5.11 dB, while the transistors' gain moves from 5.16 to 5.05 dB and their two-tone from +0.19 to +0.09 dBm; model_gain still reads 0.06 dB, so the model follows the wiring on xa in gain; its IIP3 moves 0.2 dB more than the transistors' (`signoff sim signoff/hoplin.toml model --corner tt` on the slipped copy against the CI run on 058ba8a) |
 | R9 | No room to re-close rows after extraction | a green run of the padded schematic at four corners before layout: gain >= 4.5 dB and NF <= 11.5 dB at the worst corner (rows conv_gain_budget, nf_budget) | partly done: NF met (10.13 dB worst, schematic run; 10.40 dB extracted); gain met at three corners and missed at ff_hot after three recorded attempts (4.39 dB schematic run, 4.02 dB extracted; pending: conv_gain_budget). The specification's 3 dB holds at every corner, extracted |
 | S1 | On the extracted mixer the noise bench could lose its hold on the quad and still pass | hoplin/measure.py nf_dsb fails unless A_eff > Gc (test_nf_dsb_arithmetic); the noise bench prints held_p, held_n (the held gates less vlb), a_eff and gc; the layout labels the switch gates xquad_glop and xquad_glon, which signoff's deck rewrite names xdut.xquad_glop and _glon | done: on the extracted netlist the held gates read +0.300 and -0.300 V from vlb at every corner, and A_eff 3.40 against Gc 1.81 at tt (3.11 against 1.59 at ff_hot), extracted run |
 | S2 | No bench checked I0 under mismatch, though the headroom budget relies on it | the offset bench (benches/bias_cmd.py --mismatch; the bias_mm bench until the extracted run): 24 fixed-seed mismatch samples at tt and ss_cold, rows bias_i0_mismatch and bias_m1_margin_mismatch | still open, listed: at ss_cold I0 reads 1.694 to 2.098 mA at 3 sigma against 1.75 to 2.37 and M1's margin 0.076 V at mean - 3 sigma against 0.1 V (extracted run; 1.695 to 2.130 mA and 0.089 V, schematic run); met at tt. Three recorded attempts in the design notes (items 9 to 11) |
@@ -34,7 +34,7 @@ Figures name their run:
 | L3 | The wake-up time rests on the reference current, unsaid | design notes, item 13 (the reference charging the RF coupling capacitors: 8.6 pF x 0.61 V / 50 uA, with the duty bench's times to 90% of vbn and ga, and variants at 40 and 25 uA) | done in the design notes; the datasheet's wake-up section is not written (pending: datasheet) |
 | T1 | Device probes die on the extracted netlist | bias, offset (bias with mismatch) and noise_shares are command benches that find each device in $SIGNOFF_NETLIST by model and terminal nets (hoplin/netlist.py), summing fingers with the sign of the drain-source voltage and failing on an unexpected count; bias.py takes either column name (xdut.xgm.s1 or xdut.xgm_s1); tests/test_netlist.py | done: the bias rows and nf_dsb run green on the extracted netlist at four corners, extracted run |
 | T2 | The planned layout fault would be LVS's catch | the [[fault]] tests/faults/lo_feed_under_rf_gate.patch (the LO feed run on Metal4 under one RF coupling capacitor, a stub of lop beside gb), rebuilt by make gds, caught by the row offset_systematic (offset0 bench: no mismatch, at most 2 mV) | done: on the faulted copy DRC and LVS pass and offset0 reads +5.50 mV at tt (clean: -0.10 mV); in the extracted run the fault reads +5.02 to +6.00 mV at the four corners and fails offset_systematic |
-| T3 | The planned model fault collapses the bias | a fault that keeps the operating point and moves a model figure across its limit | not built (pending: model-fault): the model's IIP3 has about 5.5 dB over -4 dBm; the degeneration length of Rs and its replicas at 0.5 um moved the model to -0.13 dBm at ss_hot on the schematic and took M1's margin to 0.096 V, and its redrawn layout lost LVS; the width tenfold was refused by the layout script (design notes, item 33) |
+| T3 | The planned model fault collapses the bias | the [[fault]] tests/faults/rf_sources_tied.patch (the RF pair's sources tied: side b's devices and its Rs on side a's source net, the two Metal2 source straps drawn as one; alike in the schematic and the layout script), rebuilt by make gds, caught by the row iip3 | done: on the extracted faulted copy DRC and LVS pass, the bias rows read as on the mixer itself (I0 1.9241 mA, M1's margin 0.1093 V, switch Vds 0.2626 V at ss_cold; the same at tt) and the model's IIP3 reads -4.97 dBm at tt and -6.45 dBm at ss_cold, failing iip3 (design notes, item 33, with the two slips tried before) |
 | T4 | The IIP3 re-trade has no volts to spend | design notes, items 14 to 17: the IM3 located (Gm stage alone +6.4 dBm against -1.87 dBm for the whole mixer, twotone_gm bench), the volt budget at ss_cold and ss_hot with mismatch, three recorded attempts; PMOS feeds at IFP and IFN carrying half of I0, Rb 1 kohm, I0 2.0 mA, 75 um switches | partly done: the -1 dBm budget is met at every corner; +2 dBm at tt and 4.5 dB of gain at ff_hot stay pending with their best figures; the feeds cost NF (9.20 dB at tt against 7.95, schematic run) and offset (3 sigma -10.0/+11.0 mV against -9.9/+10.0) |
 | T5 | The model could meet 0.5 dB only by fitting to its answer | the model bench's block runs on the netlist under test: op, LO-only run with an IF test current (dV(t), Z_IF with the quad switching), held sweep of the quad (-0.6 to +0.6 V, .ac at 1.9 GHz) for alpha(dV), the RF pair alone with xa and xb forced at two levels, the quad with the LO running driven by the pair's current at two levels, held noise; the conv transient and a two-tone run afterwards, for comparison only; fit inputs in model_fit.json; tests/test_model.py, tests/test_model_bench.py | done for gain: row model_gain at four corners (CI run on commit 359818f: 0.03, 0.06, 0.05 and 0.02 dB at tt, ss_cold, ss_hot, ff_hot); the held steering alone gave c1 within 0.1 dB of the quad's own conversion once Z_IF was taken with the LO running (design notes, item 31) |
 
