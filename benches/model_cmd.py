@@ -18,14 +18,19 @@ respells decks, not command benches), run one after the other, one thread each:
          +0.6 V and must be within 1 mV.
   gm     the RF pair alone: xa and xb forced by sources at their mean with the LO running (from
          lo), LO off. .ac at 1.9 GHz gives G_x (the differential current per volt of EMF); two
-         tones at 1.88 and 1.92 GHz at -30 and -24 dBm available a tone, 40 ns each, one DFT
-         over 15 to 40 ns (40 MHz bins), give the pair's cubic g3 (hoplin.model.fit_cubic, which
-         needs the 1:3 slopes).
-  quad   the quad and load with the LO running, driven at xa and xb by the differential current
-         that the pair delivers (G_x times the EMF of each tone, tones at 1.88 and 1.92 GHz, the
-         two levels of gm), the RF inputs on their 50 ohm (the pair carries its bias current and
-         shows its output impedance), the IF pins at AC ground; 125 ns each, one DFT over 100 to
-         125 ns: the quad's own conversion c1_quad and cubic c3_quad of the IF current.
+         tones at the twotone bench's 1.895 and 1.905 GHz at -30 and -24 dBm available a tone,
+         230 ns each, one DFT over 30 to 230 ns (5 MHz bins), give the pair's cubic g3
+         (hoplin.model.fit_cubic, which needs the 1:3 slopes) and its common-mode current at the
+         tones' difference, q2 A^2 (hoplin.model.fit_square, 2:1). The tones are the
+         specification's because that line depends on their spacing: the RF gates see Rb beside
+         the coupling capacitor at 10 MHz.
+  quad   the quad and load with the LO running and the IF load in place, driven at xa and xb by
+         the differential current that the pair delivers (G_x times the EMF of each tone, tones
+         at 1.88 and 1.92 GHz, the two levels of gm), the RF inputs on their 50 ohm (the pair
+         carries its bias current and shows its output impedance); 125 ns each, one DFT over 100
+         to 125 ns of the IF voltage: the quad's own conversion c1_quad and cubic c3_quad (as
+         transimpedances), and, from a third run at the lower level with 40 uA of common-mode
+         current added into xa and xb, the slope c1' of its conversion with that current.
   noise  the quad held at +/-0.3 V with the IF load, the source resistors noiseless: .ac held
          gain at 1.9 GHz, output impedances at 100 MHz and 1.9 GHz, .noise at 1.9 GHz (F_held).
   conv   the whole mixer's conversion transient (the conv bench's stimulus, 110 ns, one DFT over
@@ -37,7 +42,8 @@ respells decks, not command benches), run one after the other, one thread each:
 
 The model (hoplin/model.py):
   alpha(dV) = i_if(dV) / G_x; c1 = the Fourier coefficient a_-1 of alpha(dV(t)) over the LO run;
-  gain = |G_x| |c1| |Z_IF|; IIP3 from A_IP3^2 = (4/3) |c1_quad G_x| / |c1_quad g3 + c3_quad G_x |G_x|^2|;
+  gain = |G_x| |c1| |Z_IF|; IIP3 from A_IP3^2 = |c1_quad G_x| / |K +/- (j/2) c1' q2 G_x| (the worse
+  side, conj(q2) on the lower), K = (3/4)(c1_quad g3 + c3_quad G_x |G_x|^2);
   NF_DSB = F_held (A_eff / gain)^2 / 2 (hoplin.measure.nf_dsb, the noise bench's estimate with the
   model's gain for the transistors' conversion gain); offset = the mean IF difference of lo.
 Currents are differential halves, i = (i_p - i_n) / 2, and voltages differential, v_p - v_n.
@@ -60,7 +66,7 @@ sys.path.insert(0, str(ROOT))
 from hoplin import measure, model, netlist, spice  # noqa: E402
 
 F_RF, F_LO, F_IF = 1.9e9, 1.8e9, 100e6
-TONES = (1.88e9, 1.92e9)                  # gm and quad: 40 MHz apart, so a 25 ns DFT holds them
+TONES = (1.88e9, 1.92e9)                  # quad: 40 MHz apart, so a 25 ns DFT holds them
 P_TONE = (-30.0, -24.0)                   # dBm available a tone, the two levels
 EMF_TONE = (28.28e-3, 56.42e-3)           # their peak EMF from 100 ohm
 EMF_LO = 0.6                              # peak differential LO EMF
@@ -71,10 +77,11 @@ DV_CHECK = (-0.6, 0.0, 0.6)
 HOLD_TOL = 1e-3
 NOISE_HOLD = 0.3
 LO_WINDOW = (40e-9, 60e-9)
-GM_WINDOW = (15e-9, 40e-9)
+GM_WINDOW = (30e-9, 230e-9)                # gm at the twotone bench's tones (5 MHz bins: 200 ns)
 QUAD_WINDOW = (100e-9, 125e-9)
 CONV_WINDOW = (60e-9, 110e-9)
 TT_TONES = (1.895e9, 1.905e9)            # the twotone bench's tones (5 MHz bins: 200 ns)
+I_CM = 40e-6                              # quad: common-mode current added for c1' (2% of I0)
 TT_WINDOW = (100e-9, 300e-9)
 SOURCE_V2 = 4 * measure.K_B * measure.T_REF * 100.0   # the 100 ohm source at 290 K, V^2/Hz
 
@@ -102,9 +109,9 @@ RF_AC = ("VRF erfp ert dc 0 ac 0.5\nERFN erfn 0 erfp 0 -1\n"
 TAIL = ".option method=gear reltol=1e-4\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
 
 
-def two_tones(amp_param):
+def two_tones(amp_param, tones=TONES):
     """sin(f1) + sin(f2) ramped in, times the parameter amp_param."""
-    return (f"{{{amp_param}}}*min(time/tr,1)*(sin(2*pi*{TONES[0]:.6g}*time) + sin(2*pi*{TONES[1]:.6g}*time))")
+    return (f"{{{amp_param}}}*min(time/tr,1)*(sin(2*pi*{tones[0]:.6g}*time) + sin(2*pi*{tones[1]:.6g}*time))")
 
 
 def rf_source(emf, waveform):
@@ -195,43 +202,50 @@ class Bench:
 
     def gm(self, xa, xb):
         forced = f"VXA {self.xa} 0 {xa:.6f}\nVXB {self.xb} 0 {xb:.6f}\n"
-        rf = f".param emf_tone={EMF_TONE[0]}\nBRF ert 0 V = {two_tones('emf_tone/2')}\n" + RF_AC
+        rf = f".param emf_tone={EMF_TONE[0]}\nBRF ert 0 V = {two_tones('emf_tone/2', TT_TONES)}\n" + RF_AC
         control = [f"ac lin 1 {F_RF:.6g} {F_RF:.6g}", "let i_x = (i(vxa) - i(vxb)) / 2",
                    "let gx_re = real(i_x)", "let gx_im = imag(i_x)", "print gx_re gx_im",
-                   "tran 5p 40n 0 10p", "wrdata gm_low.dat i(vxa) i(vxb)",
+                   "tran 5p 230n 0 10p", "wrdata gm_low.dat i(vxa) i(vxb)",
                    f"alterparam emf_tone={EMF_TONE[1]}", "reset",
-                   "tran 5p 40n 0 10p", "wrdata gm_high.dat i(vxa) i(vxb)"]
+                   "tran 5p 230n 0 10p", "wrdata gm_high.dat i(vxa) i(vxb)"]
         log = self.run("gm", rf + LO_OFF + forced + IF_LOAD, control, ["gm_*.dat"])
         g_ac = complex(spice.printed(log, "gx_re"), spice.printed(log, "gx_im"))
-        fund, im3 = [], []
+        fund, im3, diff = [], [], []
         for name in ("gm_low.dat", "gm_high.dat"):
             d = self.table(name, ["time", "i(vxa)", "i(vxb)"])
             i_x = (d["i(vxa)"] - d["i(vxb)"]) / 2
-            f, m = tone_pair(d["time"], i_x, 0.0, GM_WINDOW)
+            f, m = tone_pair(d["time"], i_x, 0.0, GM_WINDOW, TT_TONES)
             fund.append(f)
             im3.append(m)
+            # the common-mode current at the tones' difference, the current injected into xa and xb
+            i_cm = (d["i(vxa)"] + d["i(vxb)"]) / 2
+            diff.append(complex(measure.tone(d["time"], i_cm, TT_TONES[1] - TT_TONES[0], *GM_WINDOW)) / (-1j))
         g_x, g3 = model.fit_cubic(EMF_TONE, fund, im3)
-        return {"g_ac": g_ac, "g_x": g_x, "g3": g3, "fund": fund, "im3": im3}
+        q2 = model.fit_square(EMF_TONE, diff)
+        return {"g_ac": g_ac, "g_x": g_x, "g3": g3, "q2": q2, "fund": fund, "im3": im3, "diff": diff}
 
     def quad(self, g_x_mag):
         amps = [g_x_mag * e for e in EMF_TONE]
-        drive = (f".param i_tone={amps[0]:.6e}\n"
-                 f"BIXA 0 {self.xa} I = {two_tones('i_tone')}\n"
-                 f"BIXB {self.xb} 0 I = {two_tones('i_tone')}\n")
-        control = ["tran 5p 125n 0 10p", "wrdata quad_low.dat i(vifph) i(vifnh)",
-                   f"alterparam i_tone={amps[1]:.6e}", "reset",
-                   "tran 5p 125n 0 10p", "wrdata quad_high.dat i(vifph) i(vifnh)"]
-        self.run("quad", RF_OFF + LO_ON + drive + IF_HELD, control, ["quad_*.dat"])
+        drive = (f".param i_tone={amps[0]:.6e}\n.param i_cm=0\n"
+                 f"BIXA 0 {self.xa} I = {{i_cm}} + {two_tones('i_tone')}\n"
+                 f"BIXB {self.xb} 0 I = {two_tones('i_tone')} - {{i_cm}}\n")
+        control = ["tran 5p 125n 0 10p", "wrdata quad_low.dat v(ifp) v(ifn)",
+                   f"alterparam i_cm={I_CM:.6e}", "reset",
+                   "tran 5p 125n 0 10p", "wrdata quad_cm.dat v(ifp) v(ifn)",
+                   "alterparam i_cm=0", f"alterparam i_tone={amps[1]:.6e}", "reset",
+                   "tran 5p 125n 0 10p", "wrdata quad_high.dat v(ifp) v(ifn)"]
+        self.run("quad", RF_OFF + LO_ON + drive + IF_LOAD, control, ["quad_*.dat"])
         fund, im3 = [], []
-        for name in ("quad_low.dat", "quad_high.dat"):
-            d = self.table(name, ["time", "i(vifph)", "i(vifnh)"])
-            i_if = (d["i(vifph)"] - d["i(vifnh)"]) / 2
-            f, m = tone_pair(d["time"], i_if, F_LO, QUAD_WINDOW)
+        for name in ("quad_low.dat", "quad_high.dat", "quad_cm.dat"):
+            d = self.table(name, ["time", "v(ifp)", "v(ifn)"])
+            f, m = tone_pair(d["time"], d["v(ifp)"] - d["v(ifn)"], F_LO, QUAD_WINDOW)
             fund.append(f)
             im3.append(m)
-        # The drive is the differential half-current delta = i_tone into xa and out of xb.
-        c1, c3 = model.fit_cubic(amps, fund, im3)
-        return {"c1": c1, "c3": c3, "amps": amps, "fund": fund, "im3": im3}
+        # The drive is the differential half-current delta = i_tone into xa and out of xb; the
+        # IF is read as a voltage on the IF load, so c1 and c3 are transimpedances here.
+        c1, c3 = model.fit_cubic(amps, fund[:2], im3[:2])
+        c1p = model.conversion_slope(fund[0] / amps[0], fund[2] / amps[0], I_CM)
+        return {"c1": c1, "c3": c3, "c1p": c1p, "amps": amps, "fund": fund, "im3": im3}
 
     def noise(self, vlb):
         hold = (f"VHOLDP hp 0 {vlb + NOISE_HOLD:.6f}\nVHOLDN hn 0 {vlb - NOISE_HOLD:.6f}\n"
@@ -296,11 +310,12 @@ def held_rows(path):
     return rows
 
 
-def tone_pair(t, x, f_shift, window):
+def tone_pair(t, x, f_shift, window, tones=TONES):
     """The lower tone's component and its IM3 (2 f1 - f2) in x, shifted down by f_shift (the LO,
     for the IF side), as phasors relative to the input tones' (sin: -j). The worse IM3 side is not
-    taken here: the two sides read alike within the slope check's tolerance."""
-    f1, f2 = TONES
+    taken here: the two sides of one block's cubic read alike; the model takes the worse side
+    where the second-order path parts them (hoplin.model.iip3_dbm)."""
+    f1, f2 = tones
     t0, t1 = window
     fund = complex(measure.tone(t, x, f1 - f_shift, t0, t1)) / (-1j)
     im3 = complex(measure.tone(t, x, 2 * f1 - f2 - f_shift, t0, t1)) / (-1j)
@@ -319,7 +334,7 @@ def fit(bench):
     quad = bench.quad(abs(g_x))
     nz = bench.noise(op["vlb_v"])
     gain_db = model.gain_db(g_x, c1, lo["z_if"])
-    iip3 = model.iip3_dbm(g_x, gm["g3"], quad["c1"], quad["c3"])
+    iip3 = model.iip3_dbm(g_x, gm["g3"], quad["c1"], quad["c3"], gm["q2"], quad["c1p"])
     f_held = measure.f_held((2 * nz["n_rf"]) ** 2 + SOURCE_V2)
     a_eff = measure.a_eff(nz["a_rf"], nz["z_if"], nz["z_rf"])
     nf = measure.nf_dsb(f_held, a_eff, 10 ** (gain_db / 20))
@@ -338,8 +353,11 @@ def fit(bench):
         "gx_tone_ms": 1e3 * abs(gm["g_x"]),
         "iip3_gm_dbm": model.iip3_dbm(g_x, gm["g3"], 1.0),
         "iip3_quad_dbm": model.iip3_dbm(g_x, 0.0, quad["c1"], quad["c3"]),
+        "iip3_cubic_dbm": model.iip3_dbm(g_x, gm["g3"], quad["c1"], quad["c3"]),
         "c1": abs(c1),
-        "c1_quad": abs(quad["c1"]),
+        "z1_quad_ohm": abs(quad["c1"]),
+        "c1p_rel_per_ma": 1e-3 * abs(quad["c1p"]) / abs(quad["c1"]),
+        "q2_ma_per_v2": 1e3 * abs(gm["q2"]),
         "z_if_ohm": abs(lo["z_if"]),
         "xa_mean_v": lo["xa_mean_v"],
         "dv_peak_v": float(np.max(np.abs(lo["dv"]))),
@@ -352,10 +370,12 @@ def fit(bench):
         "g_x_ac": [g_x.real, g_x.imag],
         "gm_levels_dbm": P_TONE, "gm_fund": [[z.real, z.imag] for z in gm["fund"]],
         "gm_im3": [[z.real, z.imag] for z in gm["im3"]], "g3": [gm["g3"].real, gm["g3"].imag],
+        "gm_diff_line": [[z.real, z.imag] for z in gm["diff"]], "q2": [gm["q2"].real, gm["q2"].imag],
         "c1": [c1.real, c1.imag],
         "quad_drive_a": quad["amps"], "quad_fund": [[z.real, z.imag] for z in quad["fund"]],
         "quad_im3": [[z.real, z.imag] for z in quad["im3"]],
         "c1_quad": [quad["c1"].real, quad["c1"].imag], "c3_quad": [quad["c3"].real, quad["c3"].imag],
+        "quad_cm_a": I_CM, "c1p_quad": [quad["c1p"].real, quad["c1p"].imag],
         "z_if_lo": [lo["z_if"].real, lo["z_if"].imag], "xa_mean_v": lo["xa_mean_v"], "xb_mean_v": lo["xb_mean_v"],
         "noise": nz,
     }

@@ -33,6 +33,17 @@ against a fundamental c1 G_x A. Equal at the intercept:
 and IIP3 is the available power of one tone of that EMF from the 100 ohm source. With the quad
 ideal (c3 = 0) the quad drops out: A_IP3^2 = (4/3) |G_x / g3|, the transconductor's own.
 
+A second-order path adds to it. The pair's even-order current at the tones' difference f2 - f1
+(common mode, the same at xa and xb: i_cm = Im(Q exp(j w_d t)), Q = q2 A^2) moves the quad's bias
+current slowly, and the quad's conversion follows it: c1(t) = c1 + c1' i_cm(t). That amplitude
+modulation puts sidebands of the IF fundamental on both IM3 lines (phasors of sines, as the
+block runs read them): (j/2) c1' conj(Q) G_x A at 2 f1 - f2 and -(j/2) c1' Q G_x A at
+2 f2 - f1. With the cubic terms, K = (3/4)(c1 g3 + c3 G_x |G_x|^2):
+
+    A_IP3^2 = |c1 G_x| / max(|K + (j/2) c1' conj(q2) G_x|, |K - (j/2) c1' q2 G_x|)
+
+the worse side, as the transistors' two-tone reads it; with q2 = 0 it is the cubic form above.
+
 Every function returns a number it could decide or raises ModelError: a missing, non-finite or
 inconsistent input is never a pass, a zero or a skip.
 """
@@ -154,11 +165,46 @@ def gain_db(g_x, c1, z_if):
     return 20 * math.log10(gain(g_x, c1, z_if))
 
 
-def iip3_dbm(g_x, g3, c1, c3=0.0, r_source=R_SOURCE):
-    """IIP3, dBm of one tone's available power: A_IP3^2 = (4/3) |c1 G_x| / |c1 g3 + c3 G_x |G_x|^2|."""
-    _finite("iip3", g_x, g3, c1, c3)
-    den = abs(c1 * g3 + c3 * g_x * abs(g_x) ** 2)
+def iip3_dbm(g_x, g3, c1, c3=0.0, q2=0.0, c1p=0.0, r_source=R_SOURCE):
+    """IIP3, dBm of one tone's available power, the worse IM3 side:
+    A_IP3^2 = |c1 G_x| / max(|K + (j/2) c1' conj(q2) G_x|, |K - (j/2) c1' q2 G_x|),
+    K = (3/4)(c1 g3 + c3 G_x |G_x|^2)."""
+    _finite("iip3", g_x, g3, c1, c3, q2, c1p)
+    k = 0.75 * (c1 * g3 + c3 * g_x * abs(g_x) ** 2)
+    lower = abs(k + 0.5j * c1p * np.conj(q2) * g_x)
+    upper = abs(k - 0.5j * c1p * q2 * g_x)
+    den = max(lower, upper)
     if den == 0 or abs(c1 * g_x) == 0:
         raise ModelError("iip3: no third-order term, or no fundamental")
-    a_ip3 = math.sqrt(4.0 / 3.0 * abs(c1 * g_x) / den)
+    a_ip3 = math.sqrt(abs(c1 * g_x) / den)
     return available_power_dbm(a_ip3, r_source)
+
+
+def fit_square(emf, line, tol_slope=0.3):
+    """q2 from the common-mode current at the tones' difference at two levels: line = q2 A^2
+    (complex phasors of sines). It must rise 2 +/- tol_slope dB per dB, else it is no
+    second-order product. Returns q2 from the lower level."""
+    emf = np.asarray(emf, dtype=float)
+    line = np.asarray(line, dtype=complex)
+    if emf.shape != (2,) or line.shape != (2,):
+        raise ModelError("fit_square: needs two levels of EMF and of the difference line")
+    _finite("fit_square", emf, line)
+    if not 0 < emf[0] < emf[1]:
+        raise ModelError("fit_square: the EMF levels must be positive and rising")
+    if np.any(np.abs(line) == 0):
+        raise ModelError("fit_square: a zero difference line")
+    slope = 20 * math.log10(abs(line[1]) / abs(line[0])) / (20 * math.log10(emf[1] / emf[0]))
+    if abs(slope - 2) > tol_slope:
+        raise ModelError(f"fit_square: slope {slope:.3f} dB/dB is not 2: not a second-order product")
+    return complex(line[0] / emf[0] ** 2)
+
+
+def conversion_slope(c1_rest, c1_moved, delta):
+    """c1': the change of the quad's conversion per ampere of common-mode current added at xa and
+    xb, from its conversion at rest and with delta added (a one-sided difference)."""
+    _finite("conversion slope", c1_rest, c1_moved, delta)
+    if not delta > 0:
+        raise ModelError("conversion slope: the added current must be positive")
+    if c1_rest == 0 or c1_moved == 0:
+        raise ModelError("conversion slope: a zero conversion")
+    return complex((c1_moved - c1_rest) / delta)

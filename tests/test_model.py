@@ -143,3 +143,80 @@ def test_quad_cubic_sees_the_pair_current_as_gx_times_its_magnitude_squared():
     wrong = abs(c1 * g3 + c3 * g_x ** 3)        # the G_x^3 form reads another intercept here
     got_wrong = model.available_power_dbm(math.sqrt(4 / 3 * abs(c1 * g_x) / wrong))
     assert abs(got_wrong - want) > 0.5
+
+
+def am_record(a1, a3, c1, c1p, q2, amp, tau=0.0):
+    """A pair i_d = a1 x + a3 x(t - tau)^3 of two sines x (amplitude amp, at F1 and F2; the delay
+    turns its cubic's phase against its gain's) whose conversion c1 moves with a common-mode
+    current at the tones' difference, i_cm = Im(q2 amp^2 exp(j w_d t)): out = (c1 + c1p i_cm) i_d,
+    at baseband (real c1, c1p). Returns the phasors (of sines) of out at F1, 2 F1 - F2 and
+    2 F2 - F1."""
+    t = np.arange(0, 200e-9, 1 / 64e9)
+
+    def x(s):
+        return amp * (np.sin(2 * math.pi * F1 * s) + np.sin(2 * math.pi * F2 * s))
+
+    i_cm = np.imag(q2 * amp ** 2 * np.exp(2j * math.pi * (F2 - F1) * t))
+    out = (c1 + c1p * i_cm) * (a1 * x(t) + a3 * x(t - tau) ** 3)
+
+    def at(f):                                   # phasor of a sine: 2 mean(x exp(-jwt)) / (-j)
+        return 2 * np.mean(out * np.exp(-2j * math.pi * f * t)) / (-1j)
+
+    return at(F1), at(2 * F1 - F2), at(2 * F2 - F1)
+
+
+def intercept_dbm(amp, fund, im3):
+    return model.available_power_dbm(amp * math.sqrt(abs(fund) / abs(im3)))
+
+
+def test_conversion_moved_by_the_difference_line_alone():
+    """No cubic anywhere: the IM3 is the AM sidebands, (1/2) |c1' q2| A^3 |G_x| on each side, so
+    A_IP3^2 = 2 |c1| / |c1' q2|; a factor of 2 in that term is 1.5 dB of intercept."""
+    a1, c1, c1p, q2, amp = 0.02, 0.6, 40.0, 3e-3 - 1e-3j, 0.01
+    fund, lo, hi = am_record(a1, 0.0, c1, c1p, q2, amp)
+    assert abs(lo) == pytest.approx(abs(hi), rel=1e-3)
+    want = model.available_power_dbm(math.sqrt(2 * c1 / abs(c1p * q2)))
+    assert intercept_dbm(amp, fund, max(lo, hi, key=abs)) == pytest.approx(want, abs=0.01)
+    assert model.iip3_dbm(a1, 0.0, c1, 0.0, q2, c1p) == pytest.approx(want, abs=0.01)
+    assert abs(model.iip3_dbm(a1, 0.0, c1, 0.0, q2, 2 * c1p) - want) > 1.4
+
+
+@pytest.mark.parametrize("q2", [2e-3 + 2e-3j, 2e-3 - 2e-3j])
+def test_am_path_and_cubic_part_the_sides_and_the_worse_one_is_taken(q2):
+    """With a pair whose cubic is turned 60 degrees against its gain, the AM sidebands add on one
+    side and cancel on the other; which side is worse turns with q2's phase. The model, given the
+    pair's fitted G_x and g3, must take the worse one in both orders."""
+    a1, a3, c1, c1p = 0.02, -0.5, 0.6, 4000.0           # the AM term about half the cubic
+    tau = 1 / (6 * (2 * F1 - F2))
+    levels = (0.005, 0.01)
+    pair = [am_record(a1, a3, 1.0, 0.0, 0.0, a, tau) for a in levels]
+    g_x, g3 = model.fit_cubic(levels, [r[0] for r in pair], [r[1] for r in pair])
+    fund, lo, hi = am_record(a1, a3, c1, c1p, q2, levels[0], tau)
+    assert abs(abs(lo) / abs(hi) - 1) > 0.2              # the sides differ here
+    worse = max(lo, hi, key=abs)
+    want = intercept_dbm(levels[0], fund, worse)
+    assert model.iip3_dbm(g_x, g3, c1, 0.0, q2, c1p) == pytest.approx(want, abs=0.05)
+    better = intercept_dbm(levels[0], fund, min(lo, hi, key=abs))
+    assert abs(better - want) > 0.5                      # the better side would read otherwise
+
+
+def test_fit_square_known_answer_and_refusals():
+    q2 = 3e-3 - 4e-3j
+    emf = (0.02, 0.04)
+    assert model.fit_square(emf, [q2 * e ** 2 for e in emf]) == pytest.approx(q2, rel=1e-12)
+    with pytest.raises(model.ModelError):                # a line that rises 1:1 is no square
+        model.fit_square(emf, [q2 * e for e in emf])
+    with pytest.raises(model.ModelError):
+        model.fit_square(emf, [q2 * emf[0] ** 2, float("nan")])
+    with pytest.raises(model.ModelError):
+        model.fit_square(emf[:1], [q2])
+    with pytest.raises(model.ModelError):
+        model.fit_square((0.04, 0.02), [q2 * 0.04 ** 2, q2 * 0.02 ** 2])
+
+
+def test_conversion_slope_known_answer_and_refusals():
+    assert model.conversion_slope(0.5 + 0.1j, 0.51 + 0.1j, 40e-6) == pytest.approx(250.0, rel=1e-9)
+    assert model.conversion_slope(0.5, 0.49, 40e-6) == pytest.approx(-250.0, rel=1e-9)
+    for bad in ((0.5, 0.51, 0.0), (0.5, float("nan"), 40e-6), (0.0, 0.5, 40e-6)):
+        with pytest.raises(model.ModelError):
+            model.conversion_slope(*bad)

@@ -41,9 +41,11 @@ def test_tone_pair_known_answer_and_phase():
     fund, im3 = model_cmd.tone_pair(t, x, f_lo, model_cmd.QUAD_WINDOW)
     assert fund == pytest.approx(2e-3, rel=1e-3, abs=1e-7)
     assert im3 == pytest.approx(-5e-6, rel=1e-3, abs=1e-9)
-    # the RF side (no shift) of a record at RF
+    # the RF side (no shift) of a record at RF, at the gm run's tones
+    f1, f2 = model_cmd.TT_TONES
+    t = np.linspace(0, 230e-9, 115001)
     xr = 3e-3 * np.sin(2 * math.pi * f1 * t) + 4e-6 * np.sin(2 * math.pi * (2 * f1 - f2) * t)
-    fund, im3 = model_cmd.tone_pair(t, xr, 0.0, model_cmd.GM_WINDOW)
+    fund, im3 = model_cmd.tone_pair(t, xr, 0.0, model_cmd.GM_WINDOW, model_cmd.TT_TONES)
     assert fund == pytest.approx(3e-3, rel=1e-3, abs=1e-7)
     assert im3 == pytest.approx(4e-6, rel=1e-3, abs=1e-9)
 

@@ -134,18 +134,24 @@ specification's 3 dB.
 `hoplin/model.py` reads like its equations: the RF pair's differential current G_x e + g3 e^3
 (xa and xb forced at their LO-running level), the quad's steering alpha(dV) from a held sweep of
 its gates and its Fourier coefficient over the LO-only gate waveform (c1), the IF output impedance
-with the quad switching (Z_IF), so gain = |G_x| |c1| |Z_IF|; the third order adds the pair's cubic,
-carried by the quad, to the quad's own cubic measured with the LO running and the pair's current
-driven into xa and xb: A_IP3^2 = (4/3) |c1 G_x| / |c1 g3 + c3 G_x |G_x|^2|. The noise figure is the
-noise bench's held estimate with the model's gain, and the offset the LO-only run's mean IF
-difference. The command bench `model` (benches/model_cmd.py) makes every block run on the netlist
-under test at the corner, logs the fit's inputs (model_fit.json in its run folder) and then runs
-the whole mixer's conversion transient and two-tone to compare; no figure of those enters the fit.
-The model meets the specification's gain agreement (0.5 dB) and IIP3 (at least -4 dBm); its IIP3
-reads 0.5 to 2.6 dB above the transistors' own two-tone, against the review's 1 dB (design notes,
-items 30 to 32). Its planted fault (tests/faults/rf_sources_tied.patch) ties the RF pair's sources
-alike in the schematic and the layout script: the operating point holds and the lost degeneration
-takes the model's IIP3 below -4 dBm, which the row iip3 must catch (design notes, item 33).
+with the quad switching (Z_IF), so gain = |G_x| |c1| |Z_IF|. The third order adds the pair's
+cubic, carried by the quad, to the quad's own cubic, measured with the LO running, the IF load in
+place and the pair's current driven into xa and xb, K = (3/4)(c1 g3 + c3 G_x |G_x|^2); and a
+second-order path: the pair's common-mode current at the tones' difference (q2 e^2) moves the
+quad's current, and its conversion follows (c1'), which puts sidebands of the fundamental on both
+IM3 lines. A_IP3^2 = |c1 G_x| / |K +/- (j/2) c1' q2 G_x| on the worse side (conj(q2) on the
+lower). The noise figure is the noise bench's held estimate with the model's gain, and the offset
+the LO-only run's mean IF difference. The command bench `model` (benches/model_cmd.py) makes every
+block run on the netlist under test at the corner, logs the fit's inputs (model_fit.json in its
+run folder) and then runs the whole mixer's conversion transient and two-tone to compare; no
+figure of those enters the fit. The model meets the specification's gain agreement (0.5 dB) and
+IIP3 (at least -4 dBm), and its IIP3 is within the review's 1 dB of the transistors' own two-tone
+at every corner (design notes, items 30 to 32: the first three attempts left out the IF load's
+share and the second-order path, and read 0.5 to 2.6 dB high). Its 0 dBm stretch is missed at
+ss_cold and ss_hot. Its planted fault (tests/faults/rf_sources_tied.patch) ties the RF pair's
+sources alike in the schematic and the layout script: the operating point holds and the lost
+degeneration takes the model's IIP3 below -4 dBm, which the row iip3 must catch (design notes,
+item 33).
 
 ## Use
 
@@ -181,8 +187,6 @@ machine with 2 cores would need over three hours, past that limit.
 
 `signoff/pending` lists every row that is not met and every part not built, with its reason and
 best figure; CI prints it. In short:
-- missed after three recorded attempts: the model's IIP3 within 1 dB of the transistors' two-tone
-  at every corner (design notes, item 32);
 - missed after three recorded attempts: I0 and M1's margin under mismatch at ss_cold, the plan's
   +2 dBm IIP3 budget at tt (+0.19 dBm) and its 4.5 dB gain budget at ff_hot (4.02 dB); the
   specification's own limits on gain, noise and the transistors' IIP3 are met at every corner;

@@ -427,24 +427,37 @@ Figures below are from `signoff sim signoff/hoplin.toml model --corner C` on the
     agrees with the quad run's own current conversion (0.529) within 0.1 dB, so the frozen
     steering serves the gain where it does not serve the distortion. The LO reaches +/-0.48 V at
     the gates (tt), past the planned +/-0.4 V sweep: the sweep spans +/-0.6 V.
-32. **The model's IIP3 stays 0.5 to 2.6 dB above the transistors' two-tone** (design review R3's
+32. **The model's IIP3 stood 0.5 to 2.6 dB above the transistors' two-tone** (design review R3's
     1 dB; CI run on commit 359818f: 1.46, 0.48, 2.06 and 2.61 dB at tt, ss_cold, ss_hot and
-    ff_hot, met at ss_cold only), after three attempts:
+    ff_hot, met at ss_cold only). Four attempts:
     1. quasi-static quad (item 30): about +6 dBm at tt, 5.5 dB off;
-    2. the quad run with the LO running plus the pair's own cubic (the bench as committed):
-       +1.65 dBm at tt against +0.19 dBm (1.46 dB), +2.38 against -0.24 dBm at ff_hot (2.61 dB);
+    2. the quad run with the LO running plus the pair's own cubic: +1.65 dBm at tt against
+       +0.19 dBm (1.46 dB), +2.38 against -0.24 dBm at ff_hot (2.61 dB);
     3. the quad driven by the pair's whole short-circuit current (hand runs, tt, at the
        specification's tones: every line of the forced pair's currents at 10 MHz, 2 f and the
        tones, common mode included, injected at xa and xb): +3.08 dBm, further off than 2
-       (the differential drive alone read +2.74 dBm).
-    What none of them carries is the pair's drain seeing xa: forcing xa with its LO-running
-    waveform (hand run, tones 1.88 and 1.92 GHz) moved the pair's own intercept from +8.9 to
-    +7.5 dBm and put IM3 on the sidebands 2 f_LO away, which the quad folds back; a frozen pair
-    driving a current-driven quad cannot hold that cross term. Tone spacing is a second, smaller
-    part: the whole mixer reads +1.5 dBm at 40 MHz spacing and +0.19 dBm at 10 MHz, while the
-    blocks alone move less (quad +2.1 to +2.6 against +2.7 dBm; pair +8.9 at both). Kept as the
-    project row model_iip3_agreement, unmet and pending with its best figure; the specification's
-    iip3 row (model, at least -4 dBm) is met with about 5.5 dB to spare.
+       (the differential drive alone read +2.74 dBm);
+    4. met. Hand runs at tt on the extracted netlist, the specification's tones, -30 and
+       -24 dBm, found the two things that attempts 2 and 3 shared: the IF pins at AC ground, and
+       no path for the pair's even-order current. The whole mixer with its IF pins at AC ground
+       reads +3.41 dBm, 3.2 dB above itself with the IF load (+0.19 dBm): most of the IM3 is made
+       where the IF swings on the switches' drains and the PMOS feeds. With the IF load in place
+       the quad driven by the pair's differential lines reads -0.51 dBm, the cubic model's
+       figure (-0.52 dBm), and adding the pair's common-mode lines at 10 and 20 MHz brings it to
+       +0.06 dBm (the 2 f lines move it 0.1 dB): the pair's even-order current at the tones'
+       difference moves the quad's current, and the quad's conversion moves with it (13.8% per mA
+       at tt), which puts sidebands of the fundamental on the IM3 lines. The model now has that
+       path (hoplin/model.py): the gm run at the specification's tones gives the common-mode line
+       q2 A^2 (3.2 mA/V^2 at tt; it depends on the spacing, since the RF gates see Rb beside the
+       coupling capacitor at 10 MHz), and the quad run, with the IF load in place, a third level
+       with 40 uA of common-mode current added gives the conversion's slope c1'. With the model
+       bench so changed (`signoff sim signoff/hoplin.toml model` at each corner, extracted): the
+       model's IIP3 reads +0.00, -0.23, -0.60 and +0.02 dBm against the transistors' +0.19, +0.04,
+       -0.51 and -0.24 dBm, 0.19, 0.28, 0.09 and 0.25 dB apart, within the 1 dB at every corner;
+       the gain agreement is unchanged (0.02 to 0.06 dB). The specification's iip3 row holds
+       (-0.60 dBm at ss_hot against -4 dBm); its 0 dBm stretch, which the optimistic model of
+       attempt 2 met, is now missed at ss_cold and ss_hot. The bench grew from about 12 to about
+       16 minutes a corner (the gm run's two 230 ns transients and the quad's third run).
 33. **The model fault took three slips.** The model's IIP3 has about 5.5 dB over the
     specification's -4 dBm at its worst corner (+0.52 dBm at ss_cold), so the slip must cost that
     much while the operating point holds (design review T3). Tried, each alike in the schematic
@@ -467,7 +480,8 @@ Figures below are from `signoff sim signoff/hoplin.toml model --corner C` on the
        0.3113 and 0.2626 V at tt and ss_cold); the model's IIP3 reads -4.97 dBm at tt and
        -6.45 dBm at ss_cold (transistors' own two-tone -6.02 and -7.00 dBm) with the gain up to
        10.6 and 12.2 dB, and fails the row iip3 at both. On the schematic at ss_cold: -6.20 dBm.
-       Kept as the [[fault]] that the row iip3 must catch.
+       With the model of item 32's fourth attempt, on the same faulted copy at ss_cold: -7.45 dBm
+       (transistors -7.00 dBm). Kept as the [[fault]] that the row iip3 must catch.
 
 ## CI time with the model
 

@@ -20,7 +20,7 @@ Figures name their run:
 |---|---|---|---|
 | R1 | The power-down row could be met by the bench, not the IP, if the reference were gated | pd bench at four corners, reference live from a kit PMOS mirror output, active first then sleep; the planted fault tests/faults/ibias_path_closed_in_pd.patch (MPS's gate on VSS, made alike in the schematic and the layout script) must fail pd_current | done: pd_current 0.034 to 0.670 uA (ff_hot) against 5 uA, extracted run; the planted fault reads 48.3 to 50.7 uA and fails pd_current at every corner (the extracted run's fault check); made in the schematic alone it went uncaught on the extracted netlist (design notes, item 25) |
 | R2 | The quad current was an uncontrolled remainder of two large currents | bias bench (project rows bias_i0, bias_m1_margin, bias_sw_vds) at four corners; the bias command bench with one mismatch sample a run, as the offset bench (bias_i0_mismatch, bias_m1_margin_mismatch) at tt and ss_cold; crossings (make crossings, outside CI) | partly done: I0 is set by a 1/40 replica at M1's Vds; nominal rows met at four corners, extracted run (I0 1.920 to 2.153 mA, margin 0.109 to 0.252 V, switch Vds 0.235 to 0.395 V). The two mismatch rows miss at ss_cold and are pending (S2) |
-| R3 | The IIP3 budget left out the quad | twotone bench (transistors, four corners; rows twotone_iip3, twotone_iip3_budget, twotone_iip3_budget_tt); the model bench's IIP3 (row iip3) and its own two-tone of the whole mixer at the same corner (row model_iip3_agreement); P1dB and a two-tone sweep at four corners (make records, outside CI) | partly done: the transistors read -0.64 dBm (ss_hot) to +0.19 dBm (tt), extracted run: the -4 dBm limit and the -1 dBm budget are met at every corner, the +2 dBm at tt is missed after three attempts (pending). The model's IIP3 meets -4 dBm; its agreement with the transistors is within 1 dB at ss_cold (0.48 dB) and missed at tt, ss_hot and ff_hot (1.46, 2.06, 2.61 dB; CI run on commit 359818f) after three attempts (pending: model_iip3_agreement; design notes, item 32). P1dB (make records, docs/records.md; extracted, outside CI): -9.53, -10.43, -10.47 and -8.41 dBm at tt, ss_cold, ss_hot and ff_hot, with the two-tone sweep from -40 to -20 dBm a tone (worse side -0.71 to +0.17 dBm) and the model's lines beside it; 100 mismatch samples at ss_hot: gain 4.86 dB mean, 4.67 dB at mean - 3 sigma, IIP3 -0.56 dBm mean, -1.09 dBm at mean - 3 sigma (one level, 3:1 slope assumed) |
+| R3 | The IIP3 budget left out the quad | twotone bench (transistors, four corners; rows twotone_iip3, twotone_iip3_budget, twotone_iip3_budget_tt); the model bench's IIP3 (row iip3) and its own two-tone of the whole mixer at the same corner (row model_iip3_agreement); P1dB and a two-tone sweep at four corners (make records, outside CI) | partly done: the transistors read -0.64 dBm (ss_hot) to +0.19 dBm (tt), extracted run: the -4 dBm limit and the -1 dBm budget are met at every corner, the +2 dBm at tt is missed after three attempts (pending). The model's IIP3 meets -4 dBm (worst -0.60 dBm at ss_hot) and is within 0.09 to 0.28 dB of the transistors' own two-tone at every corner after a fourth attempt that added the IF load's share and the pair's second-order path (design notes, item 32; the three before read 0.5 to 2.6 dB high). P1dB (make records, docs/records.md; extracted, outside CI): -9.53, -10.43, -10.47 and -8.41 dBm at tt, ss_cold, ss_hot and ff_hot, with the two-tone sweep from -40 to -20 dBm a tone (worse side -0.71 to +0.17 dBm) and the model's lines beside it; 100 mismatch samples at ss_hot: gain 4.86 dB mean, 4.67 dB at mean - 3 sigma, IIP3 -0.56 dBm mean, -1.09 dBm at mean - 3 sigma (one level, 3:1 slope assumed) |
 | R4 | The held-switch noise at 100 MHz counted the wrong noise | noise bench: F_held from .noise at 1.9 GHz, also printed at 100 MHz, source resistors noiseless with 4kT(290 K)R added; tests test_f_held_matched_attenuator_in_ngspice and test_f_held_units_guard | done: nf_dsb 8.23 to 10.40 dB (ff_hot) against 13 dB, extracted run; tt: F_held 6.96 dB at 1.9 GHz, 9.06 dB at 100 MHz |
 | R5 | The corners missed the worst case of gain, noise and wake-up | every locked row at tt, ss_cold, ss_hot and ff_hot in the extracted run | done: worst gain 4.02 dB and worst NF 10.40 dB, both at ff_hot since the IIP3 re-trade (bcs load resistors, hot devices) |
 | R6 | The wake bench would pass a dead or still-settling mixer | tests test_wake_exponential_known_answer, test_wake_bad_runs_raise, test_wake_late_dip_counts, test_wake_loud_sleeping_period_raises; the wake bench runs 2.1 us after the edge | done: wake 0.11 to 0.18 us (ss_cold), extracted run |
@@ -34,8 +34,8 @@ Figures name their run:
 | L3 | The wake-up time rests on the reference current, unsaid | design notes, item 13 (the reference charging the RF coupling capacitors: 8.6 pF x 0.61 V / 50 uA, with the duty bench's times to 90% of vbn and ga, and variants at 40 and 25 uA) | done in the design notes; the datasheet's wake-up section is not written (pending: datasheet) |
 | T1 | Device probes die on the extracted netlist | bias, offset (bias with mismatch) and noise_shares are command benches that find each device in $SIGNOFF_NETLIST by model and terminal nets (hoplin/netlist.py), summing fingers with the sign of the drain-source voltage and failing on an unexpected count; bias.py takes either column name (xdut.xgm.s1 or xdut.xgm_s1); tests/test_netlist.py | done: the bias rows and nf_dsb run green on the extracted netlist at four corners, extracted run |
 | T2 | The planned layout fault would be LVS's catch | the [[fault]] tests/faults/lo_feed_under_rf_gate.patch (the LO feed run on Metal4 under one RF coupling capacitor, a stub of lop beside gb), rebuilt by make gds, caught by the row offset_systematic (offset0 bench: no mismatch, at most 2 mV) | done: on the faulted copy DRC and LVS pass and offset0 reads +5.50 mV at tt (clean: -0.10 mV); in the extracted run the fault reads +5.02 to +6.00 mV at the four corners and fails offset_systematic |
-| T3 | The planned model fault collapses the bias | the [[fault]] tests/faults/rf_sources_tied.patch (the RF pair's sources tied: side b's devices and its Rs on side a's source net, the two Metal2 source straps drawn as one; alike in the schematic and the layout script), rebuilt by make gds, caught by the row iip3 | done: on the extracted faulted copy DRC and LVS pass, the bias rows read as on the mixer itself (I0 1.9241 mA, M1's margin 0.1093 V, switch Vds 0.2626 V at ss_cold; the same at tt) and the model's IIP3 reads -4.97 dBm at tt and -6.45 dBm at ss_cold, failing iip3 (design notes, item 33, with the two slips tried before) |
+| T3 | The planned model fault collapses the bias | the [[fault]] tests/faults/rf_sources_tied.patch (the RF pair's sources tied: side b's devices and its Rs on side a's source net, the two Metal2 source straps drawn as one; alike in the schematic and the layout script), rebuilt by make gds, caught by the row iip3 | done: on the extracted faulted copy DRC and LVS pass, the bias rows read as on the mixer itself (I0 1.9241 mA, M1's margin 0.1093 V, switch Vds 0.2626 V at ss_cold; the same at tt) and the model's IIP3 reads -4.97 dBm at tt and -6.45 dBm at ss_cold with the model before its second-order path, and -7.45 dBm at ss_cold with it, failing iip3 (design notes, item 33, with the two slips tried before) |
 | T4 | The IIP3 re-trade has no volts to spend | design notes, items 14 to 17: the IM3 located (Gm stage alone +6.4 dBm against -1.87 dBm for the whole mixer, twotone_gm bench), the volt budget at ss_cold and ss_hot with mismatch, three recorded attempts; PMOS feeds at IFP and IFN carrying half of I0, Rb 1 kohm, I0 2.0 mA, 75 um switches | partly done: the -1 dBm budget is met at every corner; +2 dBm at tt and 4.5 dB of gain at ff_hot stay pending with their best figures; the feeds cost NF (9.20 dB at tt against 7.95, schematic run) and offset (3 sigma -10.0/+11.0 mV against -9.9/+10.0) |
-| T5 | The model could meet 0.5 dB only by fitting to its answer | the model bench's block runs on the netlist under test: op, LO-only run with an IF test current (dV(t), Z_IF with the quad switching), held sweep of the quad (-0.6 to +0.6 V, .ac at 1.9 GHz) for alpha(dV), the RF pair alone with xa and xb forced at two levels, the quad with the LO running driven by the pair's current at two levels, held noise; the conv transient and a two-tone run afterwards, for comparison only; fit inputs in model_fit.json; tests/test_model.py, tests/test_model_bench.py | done for gain: row model_gain at four corners (CI run on commit 359818f: 0.03, 0.06, 0.05 and 0.02 dB at tt, ss_cold, ss_hot, ff_hot); the held steering alone gave c1 within 0.1 dB of the quad's own conversion once Z_IF was taken with the LO running (design notes, item 31) |
+| T5 | The model could meet 0.5 dB only by fitting to its answer | the model bench's block runs on the netlist under test: op, LO-only run with an IF test current (dV(t), Z_IF with the quad switching), held sweep of the quad (-0.6 to +0.6 V, .ac at 1.9 GHz) for alpha(dV), the RF pair alone with xa and xb forced at two levels of the specification's tones (its cubic and its common-mode line at the tones' difference), the quad with the LO running and the IF load in place driven by the pair's current at two levels and with a common-mode current added (its cubic and its conversion's slope), held noise; the conv transient and a two-tone run afterwards, for comparison only; fit inputs in model_fit.json; tests/test_model.py, tests/test_model_bench.py | done: row model_gain at four corners (0.03, 0.06, 0.05 and 0.02 dB at tt, ss_cold, ss_hot, ff_hot; the held steering alone gave c1 within 0.1 dB of the quad's own conversion once Z_IF was taken with the LO running, design notes, item 31) and the model's IIP3 within 0.09 to 0.28 dB of the transistors' two-tone (design notes, item 32, `signoff sim signoff/hoplin.toml model` at each corner) |
 
 Hoplin has no logic, so the specification's planted fault "in any logic" has nothing to act on.
