@@ -67,20 +67,20 @@ Rows with 3-sigma figures are mean +/- 3 sigma of 24 fixed-seed mismatch samples
 give the least and greatest sample. `hoplin_layout` rows are the drawn mixer's own configuration
 (DRC, LVS and the extracted gain).
 
-<!-- results table: made by docs/results.py from the CI run of 2026-12-25 (.ci/run on a clean clone of commit 058ba8a, empty HOME, 53.2 minutes on 8 cores) -->
+<!-- results table: made by docs/results.py from the CI run of 2026-12-25 (.ci/run on a clean clone of commit 5a33037, empty HOME, 80.0 minutes on 8 cores) -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | state |
 |---|---|---|---|---|---|---|---|---|
 | mixes_tt | at least 3 | dB | 5.16 |  |  |  | extracted | met |
 | conv_gain | at least 3 | dB | 5.16 | 6.19 | 4.868 | 4.019 | extracted | met |
 | nf_dsb | at most 13 | dB | 9.417 | 8.234 | 10.21 | 10.4 | extracted | met |
-| iip3 | at least -4 | dBm | 1.65 | 0.5226 | 1.549 | 2.375 | model, fitted on extracted | met |
+| iip3 | at least -4 | dBm | 0.001433 | -0.2329 | -0.5991 | 0.01834 | model, fitted on extracted | met |
 | model_gain | at most 0.5 | dB | 0.03261 | 0.05558 | 0.0542 | 0.02073 | model, fitted on extracted | met |
 | wake | at most 1 | us | 0.14 | 0.18 | 0.16 | 0.11 | extracted | met |
 | pd_current | at most 5 | uA | 0.0501 | 0.0343 | 0.0554 | 0.6695 | extracted | met |
 | startup | at most 2 | us | 0.083 | 0.0966 | 0.0969 | 0.0834 | extracted | met |
 | offset | at least -25, at most 25 | mV | -8.958 to 8.166 (3 sigma) |  |  |  | extracted | met |
 | power | at most 10 | mW | 7.705 |  |  |  | extracted | met |
-| model_iip3_agreement | at most 1 | dB | 1.463 | 0.4785 | 2.061 | 2.611 | model, fitted on extracted | missed: pending |
+| model_iip3_agreement | at most 1 | dB | 0.1852 | 0.277 | 0.08656 | 0.254 | model, fitted on extracted | met |
 | bias_i0 | at least 1.75, at most 2.37 | mA | 2.057 | 1.924 | 1.92 | 2.153 | extracted | met |
 | bias_m1_margin | at least 0.1 | V | 0.1906 | 0.1093 | 0.1221 | 0.2516 | extracted | met |
 | bias_sw_vds | at least 0.2 | V | 0.3113 | 0.2626 | 0.2348 | 0.3946 | extracted | met |
@@ -98,7 +98,7 @@ give the least and greatest sample. `hoplin_layout` rows are the drawn mixer's o
 | wake_pulse_max | at most 100 | ns | 59.95 | 86.39 | 79.02 | 45.3 | extracted | met |
 | offset_systematic | at least -2, at most 2 | mV | -0.0967 | -0.1164 | -0.1129 | -0.0803 | extracted | met |
 | nf_dsb_stretch (stretch) | at most 10 | dB | 9.417 |  |  |  | extracted | met |
-| iip3_stretch (stretch) | at least 0 | dBm | 1.65 | 0.5226 | 1.549 | 2.375 | model, fitted on extracted | met |
+| iip3_stretch (stretch) | at least 0 | dBm | 0.001433 | -0.2329 | -0.5991 | 0.01834 | model, fitted on extracted | missed |
 | conv_gain_drawn | at least 3 | dB | 5.16 | 6.19 | 4.868 | 4.019 | extracted | met |
 | corners |  |  |  |  |  |  |  | met: tt, ss_cold, ss_hot, ff_hot |
 | drc (hoplin) |  |  |  |  |  |  | layout | met: no violation |
@@ -176,17 +176,21 @@ and judges it against the specification's limits (`signoff/hoplin.toml` includes
 Today `signoff/hoplin_layout.toml` ends SIGNOFF PASS (DRC, LVS, extraction and the drawn gain)
 and `signoff/hoplin.toml` ends SIGNOFF OPEN: everything that fails stands in `signoff/pending`.
 
-`.ci/run` took 53.2 minutes on 8 cores on a clean clone (the CI run named above; 40.1 minutes
-before the model bench, whose block runs, conversion transient and two-tone take about 10 minutes
-a corner): the extracted netlist has each finger as a device of its own, 404 MOS instances against
-64 in the schematic, and ngspice's time follows that count (design notes, items 27 and 34). That is
-over the 30 minutes aimed at; the 120-minute limit holds. The run used 385 CPU-minutes, so a
-machine with 2 cores would need over three hours, past that limit.
+`.ci/run` took 80.0 minutes on 8 cores on a clean clone (the CI run named above): the sign-off's
+spec part 43.5 minutes and its planted faults 36.2 minutes, most of that the model fault, whose
+model bench (about 17 minutes a corner on the extracted mixer: the gm run at the specification's
+tones 5.6, the quad's three runs 4.5, the whole mixer's two-tone 3.9) signoff reruns at the four
+corners two at a time. The extracted netlist has each finger as a device of its own, 404 MOS
+instances against 64 in the schematic, and ngspice's time follows that count (design notes, items
+27 and 34). That is well over the 30 minutes aimed at; the 120-minute limit holds on 8 cores, and a
+machine with fewer cores would pass it.
 
 ## What is not done
 
 `signoff/pending` lists every row that is not met and every part not built, with its reason and
 best figure; CI prints it. In short:
+- stretch, printed and gating nothing: the model's IIP3 of 0 dBm is missed at ss_cold and ss_hot
+  (-0.23 and -0.60 dBm, extracted; the transistors' own two-tone reads +0.04 and -0.51 dBm);
 - missed after three recorded attempts: I0 and M1's margin under mismatch at ss_cold, the plan's
   +2 dBm IIP3 budget at tt (+0.19 dBm) and its 4.5 dB gain budget at ff_hot (4.02 dB); the
   specification's own limits on gain, noise and the transistors' IIP3 are met at every corner;
