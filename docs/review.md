@@ -25,7 +25,7 @@ Figures name their run:
 | R5 | The corners missed the worst case of gain, noise and wake-up | every locked row at tt, ss_cold, ss_hot and ff_hot in the extracted run | done: worst gain 4.02 dB and worst NF 10.40 dB, both at ff_hot since the IIP3 re-trade (bcs load resistors, hot devices) |
 | R6 | The wake bench would pass a dead or still-settling mixer | tests test_wake_exponential_known_answer, test_wake_bad_runs_raise, test_wake_late_dip_counts, test_wake_loud_sleeping_period_raises; the wake bench runs 2.1 us after the edge | done: wake 0.11 to 0.18 us (ss_cold), extracted run |
 | R7 | The precharge was an open-loop timed boost, tried after one long sleep | hoplin_wake's level-seeking precharge; duty bench (sleeps of 20, 100, 300 ns and long, PD re-asserted 20 ns into the pulse) with rows duty_wake, duty_sleep, wake_pulse_min, wake_pulse_max at four corners | done: worst wake 0.19 to 0.29 us, worst sleep 1.02 to 1.88 uA (the 20 ns sleep), pulse 45.3 to 86.4 ns, extracted run |
-| R8 | Once drawn, the model's block runs saw no extracted block | every bench, the model's among them, simulates the drawn mixer's extracted netlist (signoff/hoplin.toml lists the one cell hoplin with its layout); the model bench (benches/model_cmd.py) writes its block runs for $SIGNOFF_NETLIST with the netlist's own net names | done: the model's block runs are on the extracted mixer at four corners (row model_gain). The layout slip tests/cases/r8_xa_plate.patch (xa run out to a plate between VSS plates: 115 fF more on xa, extracted) through the model bench at tt: the model's IIP3 moves from +1.65 to +1.33 dBm and its gain from 5.19 to 5.11 dB, while the transistors' gain moves from 5.16 to 5.05 dB and their two-tone from +0.19 to +0.09 dBm; model_gain still reads 0.06 dB, so the model follows the wiring on xa in gain; its IIP3 moves 0.2 dB more than the transistors' (`signoff sim signoff/hoplin.toml model --corner tt` on the slipped copy against the CI run on 058ba8a) |
+| R8 | Once drawn, the model's block runs saw no extracted block | every bench, the model's among them, simulates the drawn mixer's extracted netlist (signoff/hoplin.toml lists the one cell hoplin with its layout); the model bench (benches/model_cmd.py) writes its block runs for $SIGNOFF_NETLIST with the netlist's own net names | done: the model's block runs are on the extracted mixer at four corners (row model_gain). The layout slip tests/cases/r8_xa_plate.patch (xa run out to a plate between VSS plates: 115 fF more on xa, extracted) through the model bench at tt (`signoff sim signoff/hoplin.toml model --corner tt` on the slipped copy, against the CI run on 5a33037): the model's IIP3 moves from +0.00 to -0.07 dBm and its gain from 5.19 to 5.11 dB, while the transistors' two-tone moves from +0.19 to +0.09 dBm and their gain from 5.16 to 5.05 dB; model_gain reads 0.06 dB and the IIP3 agreement 0.16 dB, so the model follows the wiring on xa. With the model before its second-order path (design notes, item 32) the same slip moved the model's IIP3 from +1.65 to +1.33 dBm |
 | R9 | No room to re-close rows after extraction | a green run of the padded schematic at four corners before layout: gain >= 4.5 dB and NF <= 11.5 dB at the worst corner (rows conv_gain_budget, nf_budget) | partly done: NF met (10.13 dB worst, schematic run; 10.40 dB extracted); gain met at three corners and missed at ff_hot after three recorded attempts (4.39 dB schematic run, 4.02 dB extracted; pending: conv_gain_budget). The specification's 3 dB holds at every corner, extracted |
 | S1 | On the extracted mixer the noise bench could lose its hold on the quad and still pass | hoplin/measure.py nf_dsb fails unless A_eff > Gc (test_nf_dsb_arithmetic); the noise bench prints held_p, held_n (the held gates less vlb), a_eff and gc; the layout labels the switch gates xquad_glop and xquad_glon, which signoff's deck rewrite names xdut.xquad_glop and _glon | done: on the extracted netlist the held gates read +0.300 and -0.300 V from vlb at every corner, and A_eff 3.40 against Gc 1.81 at tt (3.11 against 1.59 at ff_hot), extracted run |
 | S2 | No bench checked I0 under mismatch, though the headroom budget relies on it | the offset bench (benches/bias_cmd.py --mismatch; the bias_mm bench until the extracted run): 24 fixed-seed mismatch samples at tt and ss_cold, rows bias_i0_mismatch and bias_m1_margin_mismatch | still open, listed: at ss_cold I0 reads 1.694 to 2.098 mA at 3 sigma against 1.75 to 2.37 and M1's margin 0.076 V at mean - 3 sigma against 0.1 V (extracted run; 1.695 to 2.130 mA and 0.089 V, schematic run); met at tt. Three recorded attempts in the design notes (items 9 to 11) |
