@@ -74,6 +74,25 @@ def available_power_dbm(emf_peak, r_source=R_SOURCE):
     return 10 * math.log10((emf_peak / math.sqrt(2)) ** 2 / (4 * r_source) / 1e-3)
 
 
+def _two_levels(what, emf, *lines):
+    """emf (two rising positive levels) and each line (two nonzero complex values) as arrays."""
+    emf = np.asarray(emf, dtype=float)
+    lines = [np.asarray(x, dtype=complex) for x in lines]
+    if emf.shape != (2,) or any(x.shape != (2,) for x in lines):
+        raise ModelError(f"{what}: needs two levels of EMF and of each output line")
+    _finite(what, emf, *lines)
+    if not 0 < emf[0] < emf[1]:
+        raise ModelError(f"{what}: the EMF levels must be positive and rising")
+    if any(np.any(np.abs(x) == 0) for x in lines):
+        raise ModelError(f"{what}: a zero output line")
+    return emf, lines
+
+
+def _slope(emf, line):
+    """How many dB a line rises per dB of EMF between the two levels."""
+    return 20 * math.log10(abs(line[1]) / abs(line[0])) / (20 * math.log10(emf[1] / emf[0]))
+
+
 def fit_cubic(emf, fund, im3, tol_slope=0.3):
     """G_x and g3 from a two-tone run at two levels.
 
@@ -82,19 +101,9 @@ def fit_cubic(emf, fund, im3, tol_slope=0.3):
     im3 = (3/4) g3 A^3. The IM3 must rise 3 +/- tol_slope dB per dB and the fundamental
     1 +/- tol_slope/3 (weak signal), else the levels do not define a cubic.
     Returns (G_x, g3), complex, from the lower level (the higher only checks the slopes)."""
-    emf = np.asarray(emf, dtype=float)
-    fund = np.asarray(fund, dtype=complex)
-    im3 = np.asarray(im3, dtype=complex)
-    if emf.shape != (2,) or fund.shape != (2,) or im3.shape != (2,):
-        raise ModelError("fit_cubic: needs two levels of EMF, fundamental and IM3")
-    _finite("fit_cubic", emf, fund, im3)
-    if not 0 < emf[0] < emf[1]:
-        raise ModelError("fit_cubic: the EMF levels must be positive and rising")
-    if np.any(np.abs(fund) == 0) or np.any(np.abs(im3) == 0):
-        raise ModelError("fit_cubic: a zero fundamental or IM3")
-    step = 20 * math.log10(emf[1] / emf[0])
-    slope_f = 20 * math.log10(abs(fund[1]) / abs(fund[0])) / step
-    slope_3 = 20 * math.log10(abs(im3[1]) / abs(im3[0])) / step
+    emf, (fund, im3) = _two_levels("fit_cubic", emf, fund, im3)
+    slope_f = _slope(emf, fund)
+    slope_3 = _slope(emf, im3)
     if abs(slope_3 - 3) > tol_slope or abs(slope_f - 1) > tol_slope / 3:
         raise ModelError(f"fit_cubic: slopes {slope_f:.3f} (fundamental) and {slope_3:.3f} (IM3) dB/dB "
                          "are not 1 and 3: not a weak-signal cubic")
@@ -184,16 +193,8 @@ def fit_square(emf, line, tol_slope=0.3):
     """q2 from the common-mode current at the tones' difference at two levels: line = q2 A^2
     (complex phasors of sines). It must rise 2 +/- tol_slope dB per dB, else it is no
     second-order product. Returns q2 from the lower level."""
-    emf = np.asarray(emf, dtype=float)
-    line = np.asarray(line, dtype=complex)
-    if emf.shape != (2,) or line.shape != (2,):
-        raise ModelError("fit_square: needs two levels of EMF and of the difference line")
-    _finite("fit_square", emf, line)
-    if not 0 < emf[0] < emf[1]:
-        raise ModelError("fit_square: the EMF levels must be positive and rising")
-    if np.any(np.abs(line) == 0):
-        raise ModelError("fit_square: a zero difference line")
-    slope = 20 * math.log10(abs(line[1]) / abs(line[0])) / (20 * math.log10(emf[1] / emf[0]))
+    emf, (line,) = _two_levels("fit_square", emf, line)
+    slope = _slope(emf, line)
     if abs(slope - 2) > tol_slope:
         raise ModelError(f"fit_square: slope {slope:.3f} dB/dB is not 2: not a second-order product")
     return complex(line[0] / emf[0] ** 2)
