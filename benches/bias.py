@@ -5,7 +5,7 @@ main() here) and the run's printed Vdsat of M1 (passed in by the
 deck through run.log's line 'm1_vdsat_v = ...'). The source of M1, an inner net of hoplin_gm, is
 read under either name: v(xdut.xgm.s1) in the schematic, v(xdut.xgm_s1) in an extracted netlist.
 Prints, over whole LO periods from 60 ns
-to 100 ns: i0_ma (the mean current of pair a, M3 + M4), i0b_ma (pair b), xa_min_v (the least of
+to 90 ns: i0_ma (the mean current of pair a, M3 + M4), i0b_ma (pair b), xa_min_v (the least of
 V(xa), V(xb): the LO-crossing minimum), m1_margin_v (xa_min_v - V(s1) - Vdsat(M1)) and
 sw_vds_min_v (the least, over the cycle, of the lower IF pin less the higher of xa, xb), and
 vos_mv, the mean of V(IFP) - V(IFN), which is the IF offset when the run carries a mismatch sample
@@ -21,7 +21,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hoplin import measure, spice  # noqa: E402
 
-T0, T1 = 60e-9, 100e-9
+T0, T1 = 60e-9, 90e-9
 
 
 def one_of(d, names, path):

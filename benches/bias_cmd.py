@@ -3,8 +3,9 @@
 The project's own rows (the headroom budget of the plan): I0 per pair, M1's margin
 V(xa) - V(s1) - Vdsat(M1) at the LO-crossing minimum of V(xa), and the least switch Vds (min over
 the cycle of the lower IF pin less the higher of xa, xb). .op gives Vdsat(M1) (the model's vdss)
-and I0 with no LO; a 100 ns LO-only transient gives the rest, averaged or taken at its extreme over
-whole LO periods from 60 ns (benches/bias.py's arithmetic).
+and I0 with no LO; a 90 ns LO-only transient gives the rest, averaged or taken at its extreme over
+whole LO periods from 60 ns (benches/bias.py's arithmetic; 90 ns reads as the earlier 100 ns run
+did to 0.0004 mA and 0.1 mV: design notes, item 35).
 
 It reads the device under test from $SIGNOFF_NETLIST, the schematic or the extracted netlist, and
 finds the devices it probes there by model and terminal nets (hoplin.netlist): pair a is M3 and M4
@@ -93,7 +94,7 @@ def deck(flat, dut_lines, header):
                 "print " + " ".join(OP_LINES)]
     saved = [xa, xb, "v(ifp)", "v(ifn)", s1] + netlist.saves(m3 + m4 + m5 + m6)
     control += [f"save {v}" for v in saved]
-    control += ["tran 5p 100n 0 10p"]
+    control += ["tran 5p 90n 0 10p"]
     control += pair_currents()
     control += [f"wrdata bias.dat {xa} {xb} v(ifp) v(ifn) {s1} ia ib"]
     return ("* Hoplin bias, command bench (benches/bias_cmd.py): written for one netlist and corner\n"

@@ -1,7 +1,7 @@
 """Post script of the conv bench: conversion gain, supply power and IF common mode.
 
 Reads conv.dat that benches/conv.sp (or conv_mm.sp) wrote in $SIGNOFF_DIR (or the folder given)
-and prints gain_db, power_mw and if_cm_v over the settled window, 100 to 200 ns unless
+and prints gain_db, power_mw and if_cm_v over the settled window, 60 to 70 ns unless
 --window T0 T1 (ns) names another (hoplin.measure fails a window that is empty or not inside
 the run). The figures are the whole mixer's, from its transistors.
 """
@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hoplin import measure  # noqa: E402
 
 EMF_RF = 28.28e-3  # peak differential RF EMF, -30 dBm available from 100 ohm
-T0, T1 = 100e-9, 200e-9  # settled window: 10 IF, 190 RF and 180 LO periods
+T0, T1 = 60e-9, 70e-9  # settled window: 1 IF, 19 RF and 18 LO periods (design notes, item 35)
 
 
 def main(folder, t0=T0, t1=T1):

@@ -19,11 +19,13 @@ respells decks, not command benches), run one after the other, one thread each:
   gm     the RF pair alone: xa and xb forced by sources at their mean with the LO running (from
          lo), LO off. .ac at 1.9 GHz gives G_x (the differential current per volt of EMF); two
          tones at the twotone bench's 1.895 and 1.905 GHz at -30 and -24 dBm available a tone,
-         230 ns each, one DFT over 30 to 230 ns (5 MHz bins), give the pair's cubic g3
-         (hoplin.model.fit_cubic, which needs the 1:3 slopes) and its common-mode current at the
-         tones' difference, q2 A^2 (hoplin.model.fit_square, 2:1). The tones are the
-         specification's because that line depends on their spacing: the RF gates see Rb beside
-         the coupling capacitor at 10 MHz.
+         130 ns each, give the pair's cubic g3 (hoplin.model.fit_cubic, which needs the 1:3
+         slopes) and its common-mode current at the tones' difference, q2 A^2
+         (hoplin.model.fit_square, 2:1), each line from one least-squares fit over 30 to 130 ns
+         at the lines that the current holds (gm_lines; a DFT would need 200 ns, the tones'
+         common period: the fit reads the model's IIP3 within 0.002 dB of that DFT's over 30 to
+         230 ns, design notes, item 35). The tones are the specification's because that line
+         depends on their spacing: the RF gates see Rb beside the coupling capacitor at 10 MHz.
   quad   the quad and load with the LO running and the IF load in place, driven at xa and xb by
          the differential current that the pair delivers (G_x times the EMF of each tone, tones
          at 1.88 and 1.92 GHz, the two levels of gm), the RF inputs on their 50 ohm (the pair
@@ -33,10 +35,11 @@ respells decks, not command benches), run one after the other, one thread each:
          current added into xa and xb, the slope c1' of its conversion with that current.
   noise  the quad held at +/-0.3 V with the IF load, the source resistors noiseless: .ac held
          gain at 1.9 GHz, output impedances at 100 MHz and 1.9 GHz, .noise at 1.9 GHz (F_held).
-  conv   the whole mixer's conversion transient (the conv bench's stimulus, 110 ns, one DFT over
-         60 to 110 ns), for comparison only: no figure of it enters the model.
+  conv   the whole mixer's conversion transient (the conv bench's stimulus and window: 70 ns,
+         one DFT over 60 to 70 ns), for comparison only: no figure of it enters the model.
   twotone  the whole mixer's two-tone (the twotone bench's tones, 1.895 and 1.905 GHz, at its
-         upper level, -30 dBm a tone; 300 ns, one DFT over 100 to 300 ns), for comparison only:
+         upper level, -30 dBm a tone, and its 15 ps time-step ceiling; 300 ns, one DFT over 100
+         to 300 ns), for comparison only:
          the transistors' IIP3 of the worse IM3 side at that level (the twotone bench holds the
          3:1 slope between two levels; this run has one).
 
@@ -77,10 +80,16 @@ DV_CHECK = (-0.6, 0.0, 0.6)
 HOLD_TOL = 1e-3
 NOISE_HOLD = 0.3
 LO_WINDOW = (40e-9, 60e-9)
-GM_WINDOW = (30e-9, 230e-9)                # gm at the twotone bench's tones (5 MHz bins: 200 ns)
+GM_WINDOW = (30e-9, 130e-9)                # gm at the twotone bench's tones, by least squares (gm_lines)
 QUAD_WINDOW = (100e-9, 125e-9)
-CONV_WINDOW = (60e-9, 110e-9)
+CONV_WINDOW = (60e-9, 70e-9)              # the conv bench's
 TT_TONES = (1.895e9, 1.905e9)            # the twotone bench's tones (5 MHz bins: 200 ns)
+# The gm run's lines: in the differential current the tones and the odd-order products beside
+# them; in the common-mode current the even-order ones (the tones' difference and its harmonics,
+# the sums near 3.8 GHz) and the tones themselves (the extracted pair is not quite symmetric).
+_F1, _F2 = TT_TONES
+GM_DIFF_LINES = (_F1, _F2, 2 * _F1 - _F2, 2 * _F2 - _F1, 3 * _F1 - 2 * _F2, 3 * _F2 - 2 * _F1)
+GM_CM_LINES = (_F2 - _F1, 2 * (_F2 - _F1), 3 * (_F2 - _F1), 2 * _F1, _F1 + _F2, 2 * _F2, _F1, _F2)
 I_CM = 40e-6                              # quad: common-mode current added for c1' (2% of I0)
 TT_WINDOW = (100e-9, 300e-9)
 SOURCE_V2 = 4 * measure.K_B * measure.T_REF * 100.0   # the 100 ohm source at 290 K, V^2/Hz
@@ -205,21 +214,19 @@ class Bench:
         rf = f".param emf_tone={EMF_TONE[0]}\nBRF ert 0 V = {two_tones('emf_tone/2', TT_TONES)}\n" + RF_AC
         control = [f"ac lin 1 {F_RF:.6g} {F_RF:.6g}", "let i_x = (i(vxa) - i(vxb)) / 2",
                    "let gx_re = real(i_x)", "let gx_im = imag(i_x)", "print gx_re gx_im",
-                   "tran 5p 230n 0 10p", "wrdata gm_low.dat i(vxa) i(vxb)",
+                   "tran 5p 130n 0 10p", "wrdata gm_low.dat i(vxa) i(vxb)",
                    f"alterparam emf_tone={EMF_TONE[1]}", "reset",
-                   "tran 5p 230n 0 10p", "wrdata gm_high.dat i(vxa) i(vxb)"]
+                   "tran 5p 130n 0 10p", "wrdata gm_high.dat i(vxa) i(vxb)"]
         log = self.run("gm", rf + LO_OFF + forced + IF_LOAD, control, ["gm_*.dat"])
         g_ac = complex(spice.printed(log, "gx_re"), spice.printed(log, "gx_im"))
         fund, im3, diff = [], [], []
         for name in ("gm_low.dat", "gm_high.dat"):
             d = self.table(name, ["time", "i(vxa)", "i(vxb)"])
-            i_x = (d["i(vxa)"] - d["i(vxb)"]) / 2
-            f, m = tone_pair(d["time"], i_x, 0.0, GM_WINDOW, TT_TONES)
+            # the differential current, and the common-mode current (injected into xa and xb)
+            f, m, q = gm_lines(d["time"], (d["i(vxa)"] - d["i(vxb)"]) / 2, (d["i(vxa)"] + d["i(vxb)"]) / 2)
             fund.append(f)
             im3.append(m)
-            # the common-mode current at the tones' difference, the current injected into xa and xb
-            i_cm = (d["i(vxa)"] + d["i(vxb)"]) / 2
-            diff.append(complex(measure.tone(d["time"], i_cm, TT_TONES[1] - TT_TONES[0], *GM_WINDOW)) / (-1j))
+            diff.append(q)
         g_x, g3 = model.fit_cubic(EMF_TONE, fund, im3)
         q2 = model.fit_square(EMF_TONE, diff)
         return {"g_ac": g_ac, "g_x": g_x, "g3": g3, "q2": q2, "fund": fund, "im3": im3, "diff": diff}
@@ -268,7 +275,7 @@ class Bench:
 
     def conv(self):
         rf = rf_source(EMF_CONV, f"sin(2*pi*{F_RF:.6g}*time)")
-        self.run("conv", rf + LO_ON + IF_LOAD, ["tran 5p 110n 0 10p", "wrdata conv.dat v(ifp) v(ifn)"],
+        self.run("conv", rf + LO_ON + IF_LOAD, ["tran 5p 70n 0 10p", "wrdata conv.dat v(ifp) v(ifn)"],
                  ["conv.dat"])
         d = self.table("conv.dat", ["time", "v(ifp)", "v(ifn)"])
         return measure.conversion_gain_db(d["time"], d["v(ifp)"] - d["v(ifn)"], EMF_CONV, F_IF, *CONV_WINDOW)
@@ -277,7 +284,7 @@ class Bench:
         f1, f2 = TT_TONES
         sines = f"(sin(2*pi*{f1:.6g}*time) + sin(2*pi*{f2:.6g}*time))"
         rf = rf_source(EMF_TONE[0], sines)
-        self.run("twotone", rf + LO_ON + IF_LOAD, ["tran 5p 300n 0 10p", "wrdata twotone.dat v(ifp) v(ifn)"],
+        self.run("twotone", rf + LO_ON + IF_LOAD, ["tran 5p 300n 0 15p", "wrdata twotone.dat v(ifp) v(ifn)"],
                  ["twotone.dat"])
         d = self.table("twotone.dat", ["time", "v(ifp)", "v(ifn)"])
         t, v = d["time"], d["v(ifp)"] - d["v(ifn)"]
@@ -320,6 +327,16 @@ def tone_pair(t, x, f_shift, window, tones=TONES):
     fund = complex(measure.tone(t, x, f1 - f_shift, t0, t1)) / (-1j)
     im3 = complex(measure.tone(t, x, 2 * f1 - f2 - f_shift, t0, t1)) / (-1j)
     return fund, im3
+
+
+def gm_lines(t, i_x, i_cm, window=GM_WINDOW):
+    """The gm run's lines as phasors relative to the input tones' (sin: -j): the lower tone and its
+    IM3 (2 f1 - f2) in the differential current i_x, and the tones' difference f2 - f1 in the
+    common-mode current i_cm, each current from one least-squares fit over window at its listed
+    lines (hoplin.measure.tones_lsq, which fails on a record that does not cover the window)."""
+    a = measure.tones_lsq(t, i_x, GM_DIFF_LINES, *window)
+    b = measure.tones_lsq(t, i_cm, GM_CM_LINES, *window)
+    return complex(a[0]) / (-1j), complex(a[2]) / (-1j), complex(b[0]) / (-1j)
 
 
 def fit(bench):

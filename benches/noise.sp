@@ -87,7 +87,7 @@ wrdata noise_nif.dat inoise_spectrum onoise_spectrum
 * open the holds: the conversion gain of the same bench
 alter rholdp = 1e12
 alter rholdn = 1e12
-tran 5p 200n 0 10p
+tran 5p 70n 0 10p
 wrdata noise_conv.dat v(ifp) v(ifn)
 .endc
 .end

@@ -1,7 +1,7 @@
 """Post script of the offset0 bench: the IF output offset without mismatch, mV -> vos_mv.
 
 Reads offset.dat from $SIGNOFF_DIR (benches/offset0.sp): the time-weighted mean of
-V(IFP) - V(IFN) over whole LO periods from 60 ns to 90 ns.
+V(IFP) - V(IFN) over whole LO periods from 30 ns to 40 ns.
 """
 
 import os
@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hoplin import measure  # noqa: E402
 
-T0, T1 = 60e-9, 90e-9  # settled: the mean moves under 0.004 mV after 60 ns (extracted, tt)
+T0, T1 = 30e-9, 40e-9  # settled: within 0.0005 mV of the 60 to 90 ns mean (extracted; design notes, item 35)
 
 
 def main(folder):

@@ -5,9 +5,11 @@
 * asymmetry (a route or coupling on one side only). The offset bench (benches/bias_cmd.py
 * --mismatch) runs the same circuit and stimulus with one mismatch sample a run. LO on at 600 mV
 * peak, no RF (the RF ports on their 50 ohm).
-* benches/offset.py: the mean of V(IFP) - V(IFN) over whole LO periods from 60 ns to 90 ns. On the
-* extracted mixer (full run of 2026-12-25) that mean lies within 0.004 mV of the one from 100 to
-* 150 ns, at the four corners and in 13 mismatch samples: the run stops at 90 ns.
+* benches/offset.py: the mean of V(IFP) - V(IFN) over whole LO periods from 30 ns to 40 ns. On the
+* extracted mixer it lies within 0.0005 mV of the mean from 60 to 90 ns of a 90 ns run, at tt and
+* ss_cold, the corner of the largest figure (design notes, item 35); the 60 to 90 ns mean lay within
+* 0.004 mV of the one from 100 to 150 ns at the four corners and in 13 mismatch samples (extracted,
+* full run of 2026-12-25): the run stops at 40 ns.
 
 .include ../cells/hoplin.spice
 .include fixture.spice
@@ -34,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn)
-tran 5p 90n 0 10p
+tran 5p 40n 0 10p
 wrdata offset.dat v(ifp) v(ifn)
 .endc
 .end

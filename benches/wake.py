@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hoplin import measure  # noqa: E402
 
 EMF_RF = 28.28e-3
-T_EDGE, T_END = 100e-9, 2200e-9
+T_EDGE, T_END = 60e-9, 2060e-9   # the PD edge and the run's end: 2.0 us after it
 
 
 def main(folder):

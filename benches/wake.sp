@@ -1,7 +1,10 @@
 * Hoplin wake: wake-up from a long sleep to within 1 dB of the final conversion gain
 *
-* PD high from t = 0 (the mixer asleep from the start: a long sleep), falls at 100 ns with a 1 ns
-* edge; RF (-30 dBm) and LO (600 mV peak) run throughout. The run lasts 2.1 us after the edge.
+* PD high from t = 0 (the mixer asleep from the start: a long sleep), falls at 60 ns with a 1 ns
+* edge; RF (-30 dBm) and LO (600 mV peak) run throughout. The run lasts 2.0 us after the edge, the
+* specification's least (it lasted 2.1 us after an edge at 100 ns, and read the same figure at tt
+* and ss_cold). Time-step ceiling 20 ps: at tt 10, 15 and 20 ps read the same figure, at ss_cold
+* 15 and 20 ps (design notes, item 35).
 * benches/wake.py takes per-IF-period amplitudes: final = mean over the last 0.5 us (spread under
 * 0.2 dB), final gain >= 3 dB, sleeping amplitude >= 20 dB below final, else the bench fails; the
 * figure is the time from the PD edge until the amplitude stays within 1 dB of final.
@@ -21,7 +24,7 @@ RRFP erfp rfp 50
 RRFN erfn rfn 50
 RLOP elop lop 50
 RLON elon lon 50
-VPD epd 0 PWL(0 {vdd} 100n {vdd} 101n 0)
+VPD epd 0 PWL(0 {vdd} 60n {vdd} 61n 0)
 RPD epd pd 100
 XDUT rfp rfn lop lon ifp ifn pd ibias vdd 0 hoplin
 CIFP ifp 0 1p
@@ -34,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(pd)
-tran 5p 2200n 0 15p
+tran 5p 2060n 0 20p
 wrdata wake.dat v(ifp) v(ifn) v(pd)
 .endc
 .end

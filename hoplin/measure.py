@@ -186,6 +186,68 @@ def _tone(t, v, f, t0, t1, min_points_per_period=8):
     return complex(2 * integral / (t1 - t0))
 
 
+def tones_lsq(t, v, freqs, t0, t1, drift=0, max_cond=100.0, min_points_per_period=8):
+    """Complex peak amplitudes of v(t) at the known frequencies `freqs` over [t0, t1], by one
+    least-squares fit; for windows shorter than the tones' common period.
+
+    Model, t absolute (phases referred to t = 0, as tone() gives them):
+
+        v(t) = c + sum_{k=1..drift} d_k P_k(u) + sum_i |V_i| cos(2 pi f_i t + arg V_i)
+
+    with u = (2 t - t0 - t1) / (t1 - t0) in [-1, 1] and P_k the Legendre polynomials (a slow
+    drift of the record's mean, degree `drift`, 0 for none); the constant c is always fitted.
+    The fit is a weighted least squares on the record's points in the window, each point
+    weighted by its share of the window (from halfway to its neighbours, the first and last to
+    the window's edges), so uneven ngspice steps count by the time they span; no point is
+    interpolated. Every line that the record really holds must be listed (or lie where the fit's leakage is negligible): a line
+    left out leaks into the others, as it would into a DFT bin. The window need not hold whole
+    periods of anything.
+
+    Returns a complex array, one V_i a frequency, in the order of `freqs`. Raises MeasureError
+    on a bad record, a window outside it, too few points (fewer than `min_points_per_period` a
+    period of the highest frequency, or fewer than twice the unknowns), a frequency that is not
+    positive or is listed twice, and a frequency set that the window cannot separate: the
+    condition number of the weighted design matrix, columns scaled to unit norm, above
+    `max_cond`.
+    """
+    t, v = _record(t, v, "tones_lsq")
+    f = np.asarray(freqs, dtype=float).ravel()
+    listed = ", ".join(f"{x:.6g}" for x in f)
+    if f.size == 0 or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise MeasureError(f"tones_lsq: frequencies [{listed}] must be finite and positive, at least one")
+    if np.unique(f).size != f.size:
+        raise MeasureError(f"tones_lsq: a frequency listed twice in [{listed}] Hz")
+    if drift not in range(0, 4):
+        raise MeasureError(f"tones_lsq: drift degree {drift!r} must be 0 to 3")
+    _slice(t, v, t0, t1, "tones_lsq")  # the window's checks
+    inside = (t >= t0) & (t <= t1)
+    ts, vs = t[inside], v[inside]
+    unknowns = 1 + drift + 2 * f.size
+    if ts.size - 1 < min_points_per_period * (t1 - t0) * f.max() or ts.size < 2 * unknowns:
+        raise MeasureError(f"tones_lsq: {ts.size} points over {t1 - t0:.6g} s for {unknowns} unknowns "
+                           f"up to {f.max():.6g} Hz, need {min_points_per_period} a period")
+    edges = np.concatenate(([t0], (ts[1:] + ts[:-1]) / 2, [t1]))
+    w = np.diff(edges)  # each point's share of the window
+    u = (2 * ts - t0 - t1) / (t1 - t0)
+    phase = 2 * np.pi * np.outer(ts, f)
+    cols = [np.ones_like(ts)] + [np.polynomial.legendre.Legendre.basis(k)(u) for k in range(1, drift + 1)]
+    a = np.column_stack(cols + [np.cos(phase), -np.sin(phase)])
+    sw = np.sqrt(w)[:, None]
+    aw = a * sw
+    norm = np.linalg.norm(aw, axis=0)
+    if np.any(norm == 0):
+        raise MeasureError("tones_lsq: a column of the fit is zero over the window")
+    aw = aw / norm
+    cond = np.linalg.cond(aw)
+    if not cond <= max_cond:
+        raise MeasureError(f"tones_lsq: the frequencies [{listed}] Hz are not separable over "
+                           f"[{t0:.6g}, {t1:.6g}] s (condition number {cond:.3g} > {max_cond:.3g})")
+    x, *_ = np.linalg.lstsq(aw, vs * sw[:, 0], rcond=None)
+    x = x / norm
+    n0 = 1 + drift
+    return x[n0:n0 + f.size] + 1j * x[n0 + f.size:]
+
+
 def conversion_gain_db(t, v_if, emf_peak, f_if, t0, t1, whole=(F_RF, F_LO)):
     """Conversion gain 20 log10(|IF tone| / emf_peak), dB.
 

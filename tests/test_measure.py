@@ -140,6 +140,68 @@ def test_tone_window_checks():
         m.tone(t, np.where(t > 10e-9, np.nan, v), F_IF, 0, 20e-9)
 
 
+# ---------------------------------------------------------------- least-squares tones
+
+
+def lsq_record(t):
+    """A mean, a slow drift, two IF tones 10 MHz apart (one a sine), a small product beside them
+    and an LO line, on an uneven record."""
+    w = 2 * np.pi * t
+    return (0.4 + 2e6 * (t - 60e-9) + 1.5e-3 * np.cos(w * 100e6 + 0.3) + 0.8e-3 * np.sin(w * 110e6)
+            + 2e-6 * np.cos(w * 90e6 - 1.1) + 0.05 * np.cos(w * F_LO + 0.7))
+
+
+def test_tones_lsq_known_answer_on_uneven_record():
+    t = uneven_time(120e-9, 5e-12)
+    v = lsq_record(t)
+    # 37 ns: no whole period of 90, 100 or 110 MHz, nor of their 10 MHz spacing
+    a = m.tones_lsq(t, v, [100e6, 110e6, 90e6, F_LO], 41e-9, 78e-9, drift=1)
+    assert abs(a[0]) == pytest.approx(1.5e-3, rel=1e-6)  # peak: not rms, not one-sided
+    assert np.angle(a[0]) == pytest.approx(0.3, abs=1e-6)  # sign of the phase
+    assert a[1] == pytest.approx(-0.8e-3j, rel=1e-6)  # a sine: its phasor is -j
+    assert abs(a[2]) == pytest.approx(2e-6, rel=1e-4) and np.angle(a[2]) == pytest.approx(-1.1, abs=1e-4)
+    assert abs(a[3]) == pytest.approx(0.05, rel=1e-6)
+    # the same window without the drift term: the ramp leaks, and the small product is off
+    b = m.tones_lsq(t, v, [100e6, 110e6, 90e6, F_LO], 41e-9, 78e-9)
+    assert abs(abs(b[2]) / 2e-6 - 1) > 0.1
+
+
+def test_tones_lsq_separates_what_a_short_dft_mixes():
+    """Tones 10 MHz apart over 50 ns: a DFT bin at 100 MHz (5 whole periods) takes in most of
+    the 110 MHz tone beside it; the fit of both returns each alone."""
+    t = uneven_time(120e-9, 5e-12)
+    w = 2 * np.pi * t
+    v = 1e-3 * np.cos(w * 100e6) + 1e-3 * np.cos(w * 110e6 + 2.0)
+    dft = m.tone(t, v, 100e6, 50e-9, 100e-9)
+    assert abs(abs(dft) / 1e-3 - 1) > 0.2
+    a = m.tones_lsq(t, v, [100e6, 110e6], 50e-9, 100e-9)
+    assert a == pytest.approx([1e-3, 1e-3 * np.exp(2j)], rel=1e-6)
+
+
+def test_tones_lsq_bad_input_raises():
+    t = uneven_time(120e-9, 5e-12)
+    v = lsq_record(t)
+    f = [100e6, 110e6, 90e6, F_LO]
+    with pytest.raises(MeasureError, match="too short"):
+        m.tones_lsq([], [], f, 41e-9, 78e-9)  # an empty record
+    with pytest.raises(MeasureError, match="inside"):
+        m.tones_lsq(t, v, f, 100e-9, 130e-9)  # past the end of the record
+    with pytest.raises(MeasureError, match="empty window"):
+        m.tones_lsq(t, v, f, 78e-9, 41e-9)
+    with pytest.raises(MeasureError, match="points"):
+        m.tones_lsq(t[::50], v[::50], f, 41e-9, 78e-9)  # 250 ps steps for an LO line at 1.8 GHz
+    with pytest.raises(MeasureError, match="not separable"):
+        m.tones_lsq(t, v, [100e6, 100.1e6, F_LO], 41e-9, 78e-9)  # 0.1 MHz apart over 37 ns
+    with pytest.raises(MeasureError, match="twice"):
+        m.tones_lsq(t, v, [100e6, 100e6], 41e-9, 78e-9)
+    with pytest.raises(MeasureError, match="positive"):
+        m.tones_lsq(t, v, [0.0, 100e6], 41e-9, 78e-9)
+    with pytest.raises(MeasureError, match="positive"):
+        m.tones_lsq(t, v, [], 41e-9, 78e-9)
+    with pytest.raises(MeasureError, match="NaN"):
+        m.tones_lsq(t, np.where(t > 50e-9, np.nan, v), f, 41e-9, 78e-9)
+
+
 # ---------------------------------------------------------------- wake
 
 

@@ -41,13 +41,37 @@ def test_tone_pair_known_answer_and_phase():
     fund, im3 = model_cmd.tone_pair(t, x, f_lo, model_cmd.QUAD_WINDOW)
     assert fund == pytest.approx(2e-3, rel=1e-3, abs=1e-7)
     assert im3 == pytest.approx(-5e-6, rel=1e-3, abs=1e-9)
-    # the RF side (no shift) of a record at RF, at the gm run's tones
+
+
+def gm_record(t_end, step=2e-12):
+    """The gm run's currents at xa and xb: the tones (the upper 0.8 of the lower), IM3 on both
+    sides with opposite signs, a 5th-order line, and in common mode a DC, the tones' difference
+    (as a cosine: phasor +1 after the sin reference's -j), its second harmonic and the sums near
+    3.8 GHz; every line listed in the bench's sets."""
     f1, f2 = model_cmd.TT_TONES
-    t = np.linspace(0, 230e-9, 115001)
-    xr = 3e-3 * np.sin(2 * math.pi * f1 * t) + 4e-6 * np.sin(2 * math.pi * (2 * f1 - f2) * t)
-    fund, im3 = model_cmd.tone_pair(t, xr, 0.0, model_cmd.GM_WINDOW, model_cmd.TT_TONES)
-    assert fund == pytest.approx(3e-3, rel=1e-3, abs=1e-7)
-    assert im3 == pytest.approx(4e-6, rel=1e-3, abs=1e-9)
+    t = np.arange(0, t_end + step / 2, step)
+    s = lambda f: np.sin(2 * math.pi * f * t)  # noqa: E731
+    i_x = 3e-3 * s(f1) + 2.4e-3 * s(f2) + 4e-6 * s(2 * f1 - f2) - 4e-6 * s(2 * f2 - f1) + 1e-7 * s(3 * f1 - 2 * f2)
+    i_cm = (1e-3 + 2e-5 * np.cos(2 * math.pi * (f2 - f1) * t) + 3e-6 * s(2 * (f2 - f1))
+            + 5e-6 * s(2 * f1) + 1e-5 * s(f1 + f2) + 5e-6 * s(2 * f2))
+    return t, i_x + i_cm, i_cm - i_x
+
+
+def test_gm_lines_known_answer_and_phase():
+    """A record with every listed line over the gm run's 30 to 130 ns, shorter than the tones'
+    200 ns common period: each line comes back with its size and sign (a swapped or halved line
+    misses by far more than the tolerance)."""
+    t, ia, ib = gm_record(130e-9)
+    fund, im3, diff = model_cmd.gm_lines(t, (ia - ib) / 2, (ia + ib) / 2)
+    assert fund == pytest.approx(3e-3, rel=1e-3)
+    assert im3 == pytest.approx(4e-6, rel=1e-2)
+    assert diff == pytest.approx(2e-5j, rel=1e-2)   # cos = sin shifted: +j after the sin reference's -j
+
+
+def test_gm_lines_refuse_a_record_that_ends_early():
+    t, ia, ib = gm_record(120e-9)
+    with pytest.raises(measure.MeasureError):
+        model_cmd.gm_lines(t, (ia - ib) / 2, (ia + ib) / 2)
 
 
 def test_tone_pair_refuses_a_record_that_ends_early():

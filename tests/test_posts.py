@@ -44,30 +44,30 @@ def printed(capsys):
 
 
 def test_conv_known_gain_default_and_short_window(tmp_path, capsys):
-    conv_table(tmp_path, 200e-9, 5.0)
+    conv_table(tmp_path, 70e-9, 5.0)
     conv.cli([str(tmp_path)])
     assert printed(capsys)["gain_db"] == pytest.approx(5.0, abs=0.01)
-    conv.cli([str(tmp_path), "--window", "60", "110"])
+    conv.cli([str(tmp_path), "--window", "30", "40"])
     got = printed(capsys)
     assert got["gain_db"] == pytest.approx(5.0, abs=0.01)
     assert got["power_mw"] == pytest.approx(7.2, abs=0.01)
 
 
 def test_conv_window_is_the_one_named(tmp_path, capsys):
-    # 2 dB until 100 ns, 8 dB after: the default window reads 8 dB, 60 to 90 ns reads 2 dB
-    conv_table(tmp_path, 200e-9, 8.0, early_gain_db=2.0, t_change=100e-9)
+    # 2 dB until 50 ns, 8 dB after: the default window (60 to 70 ns) reads 8 dB, 30 to 40 ns 2 dB
+    conv_table(tmp_path, 70e-9, 8.0, early_gain_db=2.0, t_change=50e-9)
     conv.cli([str(tmp_path)])
     assert printed(capsys)["gain_db"] == pytest.approx(8.0, abs=0.01)
-    conv.cli([str(tmp_path), "--window", "60", "90"])
+    conv.cli([str(tmp_path), "--window", "30", "40"])
     assert printed(capsys)["gain_db"] == pytest.approx(2.0, abs=0.01)
 
 
 def test_conv_window_past_the_run_or_reversed_fails(tmp_path):
-    conv_table(tmp_path, 110e-9, 5.0)
+    conv_table(tmp_path, 65e-9, 5.0)
     with pytest.raises(measure.MeasureError):
-        conv.cli([str(tmp_path)])                      # the default window ends at 200 ns
+        conv.cli([str(tmp_path)])                      # the default window ends at 70 ns
     with pytest.raises(measure.MeasureError):
-        conv.cli([str(tmp_path), "--window", "110", "60"])
+        conv.cli([str(tmp_path), "--window", "40", "30"])
 
 
 def test_conv_garbled_or_missing_table_fails(tmp_path):
@@ -78,7 +78,7 @@ def test_conv_garbled_or_missing_table_fails(tmp_path):
         conv.cli([str(tmp_path)])
 
 
-def offset_table(folder, t_end, early_mv, late_mv, t_change=60e-9):
+def offset_table(folder, t_end, early_mv, late_mv, t_change=30e-9):
     t = np.arange(0.0, t_end + 1e-15, 5e-12)
     dc = np.where(t < t_change, early_mv, late_mv) * 1e-3
     ripple = 0.05 * np.sin(2 * math.pi * 2 * measure.F_LO * t)   # LO harmonic on the IF
@@ -87,19 +87,19 @@ def offset_table(folder, t_end, early_mv, late_mv, t_change=60e-9):
 
 
 def test_offset_reads_the_settled_window_with_its_sign(tmp_path, capsys):
-    offset_table(tmp_path, 90e-9, early_mv=10.0, late_mv=-3.0)
+    offset_table(tmp_path, 40e-9, early_mv=10.0, late_mv=-3.0)
     offset.main(tmp_path)
     assert printed(capsys)["vos_mv"] == pytest.approx(-3.0, abs=0.01)
 
 
 def test_offset_short_run_fails(tmp_path):
-    offset_table(tmp_path, 80e-9, early_mv=0.0, late_mv=3.0)
+    offset_table(tmp_path, 35e-9, early_mv=0.0, late_mv=3.0)
     with pytest.raises(measure.MeasureError):
         offset.main(tmp_path)
 
 
 def pd_folder(folder, log_text="ngspice log\n"):
-    t = np.arange(0.0, 700e-9 + 1e-15, 20e-12)
+    t = np.arange(0.0, pd.T_END + 1e-15, 20e-12)
     idd = np.where(t < pd.T_EDGE, 6.0e-3, 2.0e-6)                 # 6 mA active, 2 uA asleep
     idd = idd + 1e-4 * np.sin(2 * math.pi * measure.F_LO * t)     # LO current, cancels over periods
     write_table(folder / "pd.dat", {"time": t, "i(vdd)": -idd, "v(ibias)": np.full_like(t, 0.5)})
@@ -125,7 +125,7 @@ def test_pd_missing_log_or_transient_op_fails(tmp_path):
 
 
 def test_conv_command_line_exit_code(tmp_path):
-    conv_table(tmp_path, 110e-9, 5.0)
+    conv_table(tmp_path, 65e-9, 5.0)                   # ends before the default window's end
     r = subprocess.run([sys.executable, str(ROOT / "benches" / "conv.py"), str(tmp_path)],
                        capture_output=True, text=True)
     assert r.returncode != 0
