@@ -4,7 +4,7 @@
 
 Each RUN_DIR is a folder that `signoff run` (or `signoff sim`) left, build/signoff/NAME. A run
 folder is any folder under it that holds run.log (a deck bench's ngspice log) or command.log (a
-command bench's): one corner, or one sample at a corner, of one bench. Its wall time runs from
+command bench's), and no run folder below it: one corner, or one sample at a corner, of one bench. Its wall time runs from
 the oldest to the newest modification time of the files in it (signoff writes the deck first and
 the last post-script output last), so it counts each run's own ngspice and post script, not
 signoff's time before it. A folder's path under RUN_DIR names its stage and bench (spec/BENCH/RUN
@@ -33,8 +33,12 @@ def run_folders(run_dir):
     run_dir = Path(run_dir)
     if not run_dir.is_dir():
         raise TimesError(f"{run_dir}: no such run folder")
+    marked = {p.parent for m in MARKERS for p in run_dir.rglob(m)}
+    # a folder with run folders below it (a planted fault's own folder, whose log spans its runs)
+    # is a stage, not a run
+    stages = {a for f in marked for a in f.parents if a in marked}
     found = []
-    for folder in sorted({p.parent for m in MARKERS for p in run_dir.rglob(m)}):
+    for folder in sorted(marked - stages):
         rel = folder.relative_to(run_dir).parts
         label = "/".join(rel[:-1]) if len(rel) > 1 else rel[0]
         found.append((f"{run_dir.name}:{label}", folder))

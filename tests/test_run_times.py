@@ -26,15 +26,19 @@ def test_known_walls_per_bench(tmp_path):
     run_folder(run / "spec" / "wake" / "ss_cold", "run.log", 1000.0, 1300.0)
     run_folder(run / "spec" / "model" / "tt", "command.log", 2000.0, 2600.0)
     (run / "spec" / "table.md").write_text("not a run\n")
+    # a planted fault's folder: its own log spans its runs, so it is a stage and not a run
+    run_folder(run / "faults" / "f1", "command.log", 500.0, 5000.0)
+    run_folder(run / "faults" / "f1" / "run" / "spec" / "pd" / "tt", "run.log", 600.0, 700.0)
     walls = run_times.table([run])
-    assert sorted(walls) == ["hoplin:spec/model", "hoplin:spec/wake"]
+    assert sorted(walls) == ["hoplin:faults/f1/run/spec/pd", "hoplin:spec/model", "hoplin:spec/wake"]
+    assert walls["hoplin:faults/f1/run/spec/pd"] == [100.0]
     assert sorted(walls["hoplin:spec/wake"]) == [300.0, 900.0]
     assert walls["hoplin:spec/model"] == [600.0]
     text = run_times.markdown(walls)
     lines = text.splitlines()
     assert lines[2] == "| hoplin:spec/wake | 2 | 300 to 900 | 1200 |"    # the larger sum first
     assert lines[3] == "| hoplin:spec/model | 1 | 600 to 600 | 600 |"
-    assert lines[-1] == "| all | 3 | | 1800 |"
+    assert lines[-1] == "| all | 4 | | 1900 |"
 
 
 def test_missing_or_empty_run_fails(tmp_path):

@@ -67,39 +67,39 @@ Rows with 3-sigma figures are mean +/- 3 sigma of 24 fixed-seed mismatch samples
 give the least and greatest sample. `hoplin_layout` rows are the drawn mixer's own configuration
 (DRC, LVS and the extracted gain).
 
-<!-- results table: made by docs/results.py from the CI run of 2026-12-25 (.ci/run on a clean clone of commit 5a33037, empty HOME, 80.0 minutes on 8 cores) -->
+<!-- results table: made by docs/results.py from the CI run of 2026-12-25 (.ci/run on a clean clone of commit df7d3da, empty HOME, 80.8 minutes on 8 cores) -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | state |
 |---|---|---|---|---|---|---|---|---|
-| mixes_tt | at least 3 | dB | 5.16 |  |  |  | extracted | met |
-| conv_gain | at least 3 | dB | 5.16 | 6.19 | 4.868 | 4.019 | extracted | met |
-| nf_dsb | at most 13 | dB | 9.417 | 8.234 | 10.21 | 10.4 | extracted | met |
-| iip3 | at least -4 | dBm | 0.001433 | -0.2329 | -0.5991 | 0.01834 | model, fitted on extracted | met |
-| model_gain | at most 0.5 | dB | 0.03261 | 0.05558 | 0.0542 | 0.02073 | model, fitted on extracted | met |
+| mixes_tt | at least 3 | dB | 5.163 |  |  |  | extracted | met |
+| conv_gain | at least 3 | dB | 5.163 | 6.193 | 4.869 | 4.025 | extracted | met |
+| nf_dsb | at most 13 | dB | 9.414 | 8.23 | 10.2 | 10.4 | extracted | met |
+| iip3 | at least -4 | dBm | -3.06e-04 | -0.2343 | -0.6 | 0.01519 | model, fitted on extracted | met |
+| model_gain | at most 0.5 | dB | 0.03087 | 0.05405 | 0.05336 | 0.01805 | model, fitted on extracted | met |
 | wake | at most 1 | us | 0.14 | 0.18 | 0.16 | 0.11 | extracted | met |
-| pd_current | at most 5 | uA | 0.0501 | 0.0343 | 0.0554 | 0.6695 | extracted | met |
+| pd_current | at most 5 | uA | 0.0501 | 0.0342 | 0.0554 | 0.6695 | extracted | met |
 | startup | at most 2 | us | 0.083 | 0.0966 | 0.0969 | 0.0834 | extracted | met |
-| offset | at least -25, at most 25 | mV | -8.958 to 8.166 (3 sigma) |  |  |  | extracted | met |
-| power | at most 10 | mW | 7.705 |  |  |  | extracted | met |
-| model_iip3_agreement | at most 1 | dB | 0.1852 | 0.277 | 0.08656 | 0.254 | model, fitted on extracted | met |
-| bias_i0 | at least 1.75, at most 2.37 | mA | 2.057 | 1.924 | 1.92 | 2.153 | extracted | met |
-| bias_m1_margin | at least 0.1 | V | 0.1906 | 0.1093 | 0.1221 | 0.2516 | extracted | met |
+| offset | at least -25, at most 25 | mV | -8.959 to 8.167 (3 sigma) |  |  |  | extracted | met |
+| power | at most 10 | mW | 7.715 |  |  |  | extracted | met |
+| model_iip3_agreement | at most 1 | dB | 0.1956 | 0.2889 | 0.09605 | 0.241 | model, fitted on extracted | met |
+| bias_i0 | at least 1.75, at most 2.37 | mA | 2.057 | 1.925 | 1.92 | 2.154 | extracted | met |
+| bias_m1_margin | at least 0.1 | V | 0.1907 | 0.1093 | 0.1221 | 0.2517 | extracted | met |
 | bias_sw_vds | at least 0.2 | V | 0.3113 | 0.2626 | 0.2348 | 0.3946 | extracted | met |
 | bias_i0_mismatch | at least 1.75, at most 2.37 | mA | 1.806 to 2.247 (3 sigma) | 1.694 to 2.098 (3 sigma) |  |  | extracted | missed: pending |
-| bias_m1_margin_mismatch | at least 0.1 | V | 0.1413 to 0.2316 (3 sigma) | 0.07595 to 0.1376 (3 sigma) |  |  | extracted | missed: pending |
-| twotone_iip3 | at least -4 | dBm | 0.188 | 0.0342 | -0.6418 | -0.2344 | extracted | met |
-| twotone_iip3_budget | at least -1 | dBm | 0.188 | 0.0342 | -0.6418 | -0.2344 | extracted | met |
-| twotone_iip3_budget_tt | at least 2 | dBm | 0.188 |  |  |  | extracted | missed: pending |
-| conv_gain_budget | at least 4.5 | dB | 5.16 | 6.19 | 4.868 | 4.019 | extracted | missed: pending |
-| nf_budget | at most 11.5 | dB | 9.417 | 8.234 | 10.21 | 10.4 | extracted | met |
-| conv_gain_mismatch | at least 3 | dB |  |  | 4.7 to 4.943 (24 samples) |  | extracted | met |
+| bias_m1_margin_mismatch | at least 0.1 | V | 0.1414 to 0.2317 (3 sigma) | 0.07609 to 0.1376 (3 sigma) |  |  | extracted | missed: pending |
+| twotone_iip3 | at least -4 | dBm | 0.1966 | 0.0443 | -0.6305 | -0.2245 | extracted | met |
+| twotone_iip3_budget | at least -1 | dBm | 0.1966 | 0.0443 | -0.6305 | -0.2245 | extracted | met |
+| twotone_iip3_budget_tt | at least 2 | dBm | 0.1966 |  |  |  | extracted | missed: pending |
+| conv_gain_budget | at least 4.5 | dB | 5.163 | 6.193 | 4.869 | 4.025 | extracted | missed: pending |
+| nf_budget | at most 11.5 | dB | 9.414 | 8.23 | 10.2 | 10.4 | extracted | met |
+| conv_gain_mismatch | at least 3 | dB |  |  | 4.708 to 4.946 (24 samples) |  | extracted | met |
 | duty_wake | at most 1 | us | 0.241 | 0.291 | 0.2739 | 0.193 | extracted | met |
 | duty_sleep | at most 5 | uA | 1.025 | 1.743 | 1.374 | 1.883 | extracted | met |
 | wake_pulse_min | at least 30 | ns | 59.84 | 83.07 | 78.87 | 45.27 | extracted | met |
 | wake_pulse_max | at most 100 | ns | 59.95 | 86.39 | 79.02 | 45.3 | extracted | met |
-| offset_systematic | at least -2, at most 2 | mV | -0.0967 | -0.1164 | -0.1129 | -0.0803 | extracted | met |
-| nf_dsb_stretch (stretch) | at most 10 | dB | 9.417 |  |  |  | extracted | met |
-| iip3_stretch (stretch) | at least 0 | dBm | 0.001433 | -0.2329 | -0.5991 | 0.01834 | model, fitted on extracted | missed |
-| conv_gain_drawn | at least 3 | dB | 5.16 | 6.19 | 4.868 | 4.019 | extracted | met |
+| offset_systematic | at least -2, at most 2 | mV | -0.0963 | -0.1159 | -0.1125 | -0.0801 | extracted | met |
+| nf_dsb_stretch (stretch) | at most 10 | dB | 9.414 |  |  |  | extracted | met |
+| iip3_stretch (stretch) | at least 0 | dBm | -3.06e-04 | -0.2343 | -0.6 | 0.01519 | model, fitted on extracted | missed |
+| conv_gain_drawn | at least 3 | dB | 5.163 | 6.193 | 4.869 | 4.025 | extracted | met |
 | corners |  |  |  |  |  |  |  | met: tt, ss_cold, ss_hot, ff_hot |
 | drc (hoplin) |  |  |  |  |  |  | layout | met: no violation |
 | lvs (hoplin) |  |  |  |  |  |  | layout | met: 83 devices and 10 ports match |
@@ -176,23 +176,28 @@ and judges it against the specification's limits (`signoff/hoplin.toml` includes
 Today `signoff/hoplin_layout.toml` ends SIGNOFF PASS (DRC, LVS, extraction and the drawn gain)
 and `signoff/hoplin.toml` ends SIGNOFF OPEN: everything that fails stands in `signoff/pending`.
 
-`.ci/run` took 80.0 minutes on 8 cores on a clean clone (the CI run named above): the sign-off's
-spec part 43.5 minutes and its planted faults 36.2 minutes, most of that the model fault, whose
-model bench (about 17 minutes a corner on the extracted mixer: the gm run at the specification's
-tones 5.6, the quad's three runs 4.5, the whole mixer's two-tone 3.9) signoff reruns at the four
-corners two at a time. The extracted netlist has each finger as a device of its own, 404 MOS
-instances against 64 in the schematic, and ngspice's time follows that count (design notes, items
-27 and 34). That is well over the 30 minutes aimed at; the 120-minute limit holds on 8 cores, and a
-machine with fewer cores would pass it.
+`.ci/run` took 80.8 minutes on 8 cores and 474.9 CPU-minutes (user plus system, `/usr/bin/time`
+over the whole run) on a clean clone with an empty HOME (the CI run named above): the sign-off's
+spec part 49.1 minutes and its planted faults 31.5 minutes, beside the drawn mixer's run. The
+longest runs are the wake bench (21 minutes a corner: 2 us after the PD edge, as the specification
+defines it) and the model bench (19 to 22 minutes a corner; signoff reruns it at the four corners,
+two at a time, for the planted model fault, 13 to 17 minutes each there). The extracted netlist
+has each finger as a device of its own, 404 MOS instances against 64 in the schematic, and
+ngspice's time follows that count (design notes, items 27, 34 and 35). Every run was cut to what
+its figure needs: no figure of the table above moved by more than 0.013 dB (or dBm; the power by
+0.010 mW) from the CI run on 5a33037 (design notes, item 35);
+the design review's budget for this (finding C1: 40 minutes on 8 cores, 200 CPU-minutes) is still
+missed, and so is the 30 minutes aimed at. The 120-minute limit holds on 8 cores; a 2-core
+machine would need about 475 / 2 = 238 minutes and fail it.
 
 ## What is not done
 
 `signoff/pending` lists every row that is not met and every part not built, with its reason and
 best figure; CI prints it. In short:
 - stretch, printed and gating nothing: the model's IIP3 of 0 dBm is missed at ss_cold and ss_hot
-  (-0.23 and -0.60 dBm, extracted; the transistors' own two-tone reads +0.04 and -0.51 dBm);
+  (-0.23 and -0.60 dBm, extracted; the transistors' own two-tone reads +0.05 and -0.50 dBm);
 - missed after three recorded attempts: I0 and M1's margin under mismatch at ss_cold, the plan's
-  +2 dBm IIP3 budget at tt (+0.19 dBm) and its 4.5 dB gain budget at ff_hot (4.02 dB); the
+  +2 dBm IIP3 budget at tt (+0.20 dBm) and its 4.5 dB gain budget at ff_hot (4.03 dB); the
   specification's own limits on gain, noise and the transistors' IIP3 are met at every corner;
 - drawn otherwise than the architecture's layout section asks: the LO gate nets glop and glon are
   not mirror images (glon climbs to the upper LO capacitor; 52 against 50 fF of wiring), and xa

@@ -492,3 +492,121 @@ Figures below are from `signoff sim signoff/hoplin.toml model --corner C` on the
     model bench adds four runs of about 10 minutes each. Fix: the wake bench is given 60 minutes
     (`minutes` in signoff/hoplin.toml); nothing else about it changed. In that run the planted
     faults were both caught and every other row read as before.
+
+## Sign-off time (design review C1)
+
+35. **Sign-off took 60 minutes on an idle 8-core machine and about 460 CPU-minutes on a loaded
+    one** (.ci/run on a clean clone of e1d6baf; the specification's check aims at 30 minutes, and
+    CI may run on 2 cores). Cause: every bench simulates the extracted mixer (404 MOS instances,
+    item 27), and several runs were longer than their figures need; the model bench runs twice
+    (its rows, and the planted model fault at four corners). Fix: each run cut to what its figure
+    needs, nothing eased (every row, corner, sample count, planted fault and the netlist kept).
+    Every cut was run on the extracted netlist (`signoff sim signoff/hoplin.toml BENCH --corner
+    C` in a copy of the tree with the cut, on 2026-12-25), at tt and at the row's worst corner,
+    against the same bench uncut run beside it, or the uncut run's own record read over the new
+    window ("record"), or, for the wake, pd and twotone benches' worst corners, the CI run on
+    5a33037 (the same netlist and benches as e1d6baf):
+
+    | bench | before | after | tt: before, after | worst corner: before, after |
+    |---|---|---|---|---|
+    | conv | 200 ns, DFT 100 to 200 ns | 70 ns, DFT 60 to 70 ns | gain 5.160 dB, +0.003 dB (record); power 7.705 mW, +0.010 mW (record) | ff_hot: gain 4.019 dB, +0.005 dB (record); ss_hot +0.002 dB |
+    | noise | 200 ns, its gain from 100 to 200 ns | 70 ns, 60 to 70 ns | NF follows the gain read: see the CI run below | |
+    | conv_mm | 110 ns, DFT 60 to 110 ns | 40 ns, DFT 30 to 40 ns | gain from 30 to 40 ns +0.010 dB against 100 to 200 ns (record) | ss_hot, the row's corner: +0.005 dB against 100 to 200 ns (record) |
+    | offset0 | 90 ns, mean 60 to 90 ns | 40 ns, mean 30 to 40 ns | -0.0967 mV, -0.0963 mV (record) | ss_cold: -0.1164 mV, -0.1159 mV (record) |
+    | bias | 100 ns, window 60 to 100 ns | 90 ns, 60 to 90 ns | I0 +0.0004 mA, margin +0.0001 V, switch Vds and offset unchanged (record) | ss_cold: the same |
+    | offset (mismatch) | 100 ns, window 60 to 100 ns | 90 ns, 60 to 90 ns | 4 samples: I0 +0.0004 mA, margin at most +0.0001 V, offset within 0.0007 mV (records) | ss_cold, 4 samples: the same |
+    | pd | edge at 101 ns, mean 601 to 700 ns | edge at 31 ns, mean 531 to 630 ns | 0.0501 uA, 0.0501 uA | ff_hot: 0.6695 uA, 0.6695 uA |
+    | wake | edge at 100 ns, 2.1 us after it, 15 ps ceiling | edge at 60 ns, 2.0 us after it (the specification's least), 20 ps | 0.14 us, 0.14 us | ss_cold: 0.18 us, 0.18 us |
+    | twotone | 10 ps ceiling | 15 ps | +0.188 dBm, +0.197 dBm | ss_hot: -0.642 dBm, -0.631 dBm |
+    | model | gm run 2 x 230 ns, DFT 30 to 230 ns; conv run 110 ns, DFT 60 to 110 ns | gm 2 x 130 ns, least squares over 30 to 130 ns; conv 70 ns, 60 to 70 ns | IIP3 +0.0014, -0.0003 dBm; conv 5.1612, 5.1630 dB; model_gain 0.0326, 0.0309 dB; agreement 0.185, 0.187 dB | ss_hot: IIP3 -0.5991, -0.6000 dBm; conv 4.8685, 4.8694 dB; model_gain 0.0542, 0.0534 dB; agreement 0.087, 0.087 dB |
+    | model | comparison two-tone at 10 ps | 15 ps, as the twotone bench | moves with the twotone bench's upper level: see the CI run below | |
+
+    ("record": the uncut run's record read over the new window; a transient is causal, so a run
+    that stops at the window's end reads the same up to the last steps' control.) The time-step
+    study at tt, the runs side by side on one machine (user CPU seconds): conv at 5, 10, 15 and
+    20 ps read 5.1685, 5.1629, 5.1525 and 5.1312 dB in 98, 45, 31 and 29 s (kept at 10 ps: 15 ps
+    reads 0.010 dB low for a third less time, and the gain rows gain nothing from it; maxord 3 in
+    place of 2 changed no figure); the two-tone at 5, 10, 15 and 20 ps read +0.186, +0.188,
+    +0.197 and -0.67 dBm (item 27), 10 and 15 ps in 549 and 415 s (15 ps taken: within 0.011 dB
+    of 5 ps at tt and ss_hot); wake at 10, 15 and 20 ps read 0.14 us each in 2068, 1464 and
+    1184 s, its final gain 5.160, 5.149 and 5.128 dB (20 ps taken: the figure is the time to
+    within 1 dB of final, which reads the same; ss_cold reads 0.18 us at 15 and 20 ps). gear
+    stays: SG13G2's models need it, and reltol stays 1e-4 (item 27).
+
+    Cuts tried and not taken:
+    - least squares in place of the two-tone's 200 ns DFT (hoplin.measure.tones_lsq, fitted to
+      the IF lines that the record holds, from the 5 MHz grid to 3.7 GHz): windows of 80 ns or
+      less failed the 3:1 slope check or could not separate the lines, and windows of 100 to
+      200 ns read +0.03 to +0.09 dB (tt) and -0.10 to -0.23 dB (ss_hot) off the DFT over 100 to
+      300 ns, so the twotone bench and the model's comparison two-tone keep 300 ns and the DFT
+      (item 28 shows where the figure settles);
+    - the quad runs of the model bench shorter than 125 ns: the quad's cubic c3 read from
+      25 ns windows starting at 40, 50, 60 and 75 ns lies 10.6% low, 10.9% high, 6.1% low and
+      3.6% high of the window from 100 ns, which moves the model's IIP3 by +0.46, -0.48, +0.28
+      and -0.16 dB at tt (the same at ss_hot), so they keep 125 ns;
+    - the offset bench at 40 ns with the offset0 bench's window: its offset reads within 0.02 mV,
+      but I0 +0.008 mA and M1's margin +0.7 mV over 30 to 40 ns;
+    - a shorter pd window: the sleep current still falls over it (tt, 10 ns means from 500 to
+      590 ns after the edge: 0.0534 to 0.0477 uA), so a 10 ns window reads 6% high; it keeps
+      the 99 ns window of the specification's definition;
+    - the model's gm run shorter than 130 ns: 30 to 110 ns reads within 0.0015 dB, 30 to 90 ns
+      +0.007 dB with g3 1% off; 130 ns gives the tones' difference line one whole period.
+    The model bench stays far above the 6 minutes a corner aimed at for it: 1057 s
+    (tt, loaded machine, 17.6 minutes, against 1399 s uncut); its share is the quad's three runs
+    of 125 ns, the comparison two-tone of 300 ns and the two gm runs of 130 ns.
+
+    The longest benches (wake, then model) are listed first in signoff/hoplin.toml, in case
+    signoff started runs in the order listed; it does not: in the CI run below conv and noise
+    started first, model 2 minutes and wake 2.3 minutes later, once the first conv runs were done.
+
+    The CI run with every cut (.ci/run on a clean clone of df7d3da, empty HOME, 8 cores, beside
+    nothing else): green, 80.8 minutes of wall and 474.9 CPU-minutes (user 28417 s, system 79 s,
+    `/usr/bin/time`); signoff's spec part 2944 s, its planted faults 1889 s (all three caught).
+    Every figure of the results table lies within 0.013 dB (dBm; power 0.010 mW, offsets
+    0.0005 mV, currents 0.001 mA, margins 0.14 mV) of the CI run on 5a33037: gain +0.001 to
+    +0.006 dB, NF -0.010 to 0 dB, the transistors' two-tone +0.009 to +0.011 dBm (the 15 ps
+    ceiling), the model's IIP3 -0.003 to -0.001 dBm, model_gain -0.003 to -0.001 dB, the IIP3
+    agreement -0.013 to +0.012 dB (it follows the two-tone's ceiling), wake, startup, duty and
+    the pulse unchanged, pd within 0.0001 uA. The bench table of that run, made by
+    docs/run_times.py from its folders (each run's wall from the oldest to the newest file in its
+    folder; every run is one ngspice thread, and the sum of the walls, 28997 s, is within 2% of
+    the whole run's CPU time, so it stands for each bench's CPU time):
+
+    | stage and bench | runs | wall a run, s (least to most) | sum of walls, s |
+    |---|---|---|---|
+    | hoplin:spec/wake | 4 | 1264 to 1285 | 5089 |
+    | hoplin:spec/offset | 48 | 102 to 108 | 5002 |
+    | hoplin:spec/model | 4 | 1126 to 1313 | 4777 |
+    | hoplin:faults/rf_sources_tied/run/spec/model | 4 | 760 to 1020 | 3597 |
+    | hoplin:spec/pd | 4 | 479 to 533 | 2007 |
+    | hoplin:spec/twotone | 4 | 470 to 587 | 2004 |
+    | hoplin:faults/ibias_path_closed_in_pd/run/spec/pd | 4 | 407 to 445 | 1697 |
+    | hoplin:spec/conv_mm | 24 | 47 to 75 | 1197 |
+    | hoplin:spec/duty | 4 | 281 to 293 | 1150 |
+    | hoplin:spec/noise | 4 | 137 to 147 | 572 |
+    | hoplin:spec/conv | 4 | 113 to 136 | 516 |
+    | hoplin_layout:spec/conv | 4 | 117 to 145 | 515 |
+    | hoplin:spec/bias | 4 | 101 to 126 | 435 |
+    | hoplin:spec/offset0 | 4 | 46 to 54 | 194 |
+    | hoplin:faults/lo_feed_under_rf_gate/run/spec/offset0 | 4 | 43 to 53 | 183 |
+    | hoplin:spec/startup | 4 | 15 to 16 | 63 |
+    | all | 128 | | 28997 |
+
+    Simulated time a run and why: wake 2.06 us (2.0 us after the edge, the specification's
+    definition); pd 630 ns (the sleep current from 500 ns after the edge, the definition, over
+    99 ns of whole LO periods); duty 10.04 us (sleeps of 20, 100 and 300 ns and a long one, each
+    wake settled: its rows' definitions, not cut); twotone 2 x 300 ns (settled from 100 ns, item
+    28, then 200 ns for the 5 MHz bins); model: lo 60 ns, gm 2 x 130 ns, quad 3 x 125 ns, conv
+    70 ns, two-tone 300 ns, with .op, .ac and .noise runs; conv and noise 70 ns, conv_mm 40 ns,
+    bias and offset 90 ns, offset0 40 ns, startup 3.4 us at a 2 ns ceiling.
+
+    Missed: 40 minutes on 8 cores (80.8) and 200 CPU-minutes (474.9), and the 30-minute aim.
+    Arithmetic: the wake bench (85 CPU-minutes) and the model bench with its planted fault (140)
+    alone exceed 200; with the offset bench's 48 samples (83) and the pd bench with its fault
+    (62) they make 370 of the 475. No window or step left in them can be cut further without
+    moving a figure or leaving the specification's definition (the tables above), so the budget
+    needs fewer device instances to simulate (the extraction's 404 MOS instances, item 27) or a
+    planted model fault that a shorter bench catches; neither is done here. The run took longer
+    than the one on e1d6baf that design review C1 quotes (60 minutes on an idle machine): the same benches
+    run about 1.6 times slower a run on this machine (pd 479 to 533 s a run here against 323 s
+    there, offset 102 to 108 s against 60 s).
