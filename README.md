@@ -187,8 +187,10 @@ ngspice's time follows that count (design notes, items 27, 34 and 35). Every run
 its figure needs: no figure of the table above moved by more than 0.013 dB (or dBm; the power by
 0.010 mW) from the CI run on 5a33037 (design notes, item 35);
 the design review's budget for this (finding C1: 40 minutes on 8 cores, 200 CPU-minutes) is still
-missed, and so is the 30 minutes aimed at. The 120-minute limit holds on 8 cores; a 2-core
-machine would need about 475 / 2 = 238 minutes and fail it.
+missed, and so is the 30 minutes aimed at (signoff/pending, row ci_time). The 120-minute limit
+holds on 8 cores; a 2-core machine would need about 475 / 2 = 238 minutes and fail it. The CI run
+on commit 5b276c3 (the same benches; pending rows and docs added) read every figure the same, in
+80.5 minutes and 473.3 CPU-minutes.
 
 ## What is not done
 

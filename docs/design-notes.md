@@ -503,9 +503,9 @@ Figures below are from `signoff sim signoff/hoplin.toml model --corner C` on the
     needs, nothing eased (every row, corner, sample count, planted fault and the netlist kept).
     Every cut was run on the extracted netlist (`signoff sim signoff/hoplin.toml BENCH --corner
     C` in a copy of the tree with the cut, on 2026-12-25), at tt and at the row's worst corner,
-    against the same bench uncut run beside it, or the uncut run's own record read over the new
-    window ("record"), or, for the wake, pd and twotone benches' worst corners, the CI run on
-    5a33037 (the same netlist and benches as e1d6baf):
+    against the same bench uncut (run the same day), or the uncut run's own record read over the
+    new window ("record"), or, for wake and pd at both corners and twotone at ss_hot, the CI run
+    on 5a33037 (the same netlist and benches as e1d6baf):
 
     | bench | before | after | tt: before, after | worst corner: before, after |
     |---|---|---|---|---|
@@ -523,7 +523,8 @@ Figures below are from `signoff sim signoff/hoplin.toml model --corner C` on the
 
     ("record": the uncut run's record read over the new window; a transient is causal, so a run
     that stops at the window's end reads the same up to the last steps' control.) The time-step
-    study at tt, the runs side by side on one machine (user CPU seconds): conv at 5, 10, 15 and
+    study at tt (user CPU seconds; the runs of a group under like load on one machine, those of wake at
+    the same time, the conv runs on an earlier machine of the same day): conv at 5, 10, 15 and
     20 ps read 5.1685, 5.1629, 5.1525 and 5.1312 dB in 98, 45, 31 and 29 s (kept at 10 ps: 15 ps
     reads 0.010 dB low for a third less time, and the gain rows gain nothing from it; maxord 3 in
     place of 2 changed no figure); the two-tone at 5, 10, 15 and 20 ps read +0.186, +0.188,
@@ -600,7 +601,12 @@ Figures below are from `signoff sim signoff/hoplin.toml model --corner C` on the
     70 ns, two-tone 300 ns, with .op, .ac and .noise runs; conv and noise 70 ns, conv_mm 40 ns,
     bias and offset 90 ns, offset0 40 ns, startup 3.4 us at a 2 ns ceiling.
 
-    Missed: 40 minutes on 8 cores (80.8) and 200 CPU-minutes (474.9), and the 30-minute aim.
+    The CI run on 5b276c3 (the same benches, with the pending rows below and docs) read every
+    figure of the table the same (spec/values.csv identical) in 80.5 minutes and 473.3
+    CPU-minutes (user 28322 s, system 77 s): spec part 2916 s, planted faults 1898 s.
+
+    Missed: 40 minutes on 8 cores (80.8) and 200 CPU-minutes (474.9), and the 30-minute aim
+    (signoff/pending, row ci_time).
     Arithmetic: the wake bench (85 CPU-minutes) and the model bench with its planted fault (140)
     alone exceed 200; with the offset bench's 48 samples (83) and the pd bench with its fault
     (62) they make 370 of the 475. No window or step left in them can be cut further without
