@@ -67,6 +67,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from hoplin import measure, model, netlist, spice  # noqa: E402
+import conv as conv_post  # noqa: E402  (benches/conv.py: the conv bench's window)
 
 F_RF, F_LO, F_IF = 1.9e9, 1.8e9, 100e6
 TONES = (1.88e9, 1.92e9)                  # quad: 40 MHz apart, so a 25 ns DFT holds them
@@ -82,7 +83,7 @@ NOISE_HOLD = 0.3
 LO_WINDOW = (40e-9, 60e-9)
 GM_WINDOW = (30e-9, 130e-9)                # gm at the twotone bench's tones, by least squares (gm_lines)
 QUAD_WINDOW = (100e-9, 125e-9)
-CONV_WINDOW = (60e-9, 70e-9)              # the conv bench's
+CONV_WINDOW = (conv_post.T0, conv_post.T1)  # the conv bench's
 TT_TONES = (1.895e9, 1.905e9)            # the twotone bench's tones (5 MHz bins: 200 ns)
 # The gm run's lines: in the differential current the tones and the odd-order products beside
 # them; in the common-mode current the even-order ones (the tones' difference and its harmonics,
@@ -317,12 +318,12 @@ def held_rows(path):
     return rows
 
 
-def tone_pair(t, x, f_shift, window, tones=TONES):
+def tone_pair(t, x, f_shift, window):
     """The lower tone's component and its IM3 (2 f1 - f2) in x, shifted down by f_shift (the LO,
     for the IF side), as phasors relative to the input tones' (sin: -j). The worse IM3 side is not
     taken here: the two sides of one block's cubic read alike; the model takes the worse side
     where the second-order path parts them (hoplin.model.iip3_dbm)."""
-    f1, f2 = tones
+    f1, f2 = TONES
     t0, t1 = window
     fund = complex(measure.tone(t, x, f1 - f_shift, t0, t1)) / (-1j)
     im3 = complex(measure.tone(t, x, 2 * f1 - f2 - f_shift, t0, t1)) / (-1j)

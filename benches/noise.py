@@ -18,9 +18,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hoplin import measure  # noqa: E402
+import conv  # noqa: E402  (benches/conv.py: the conv bench's window)
 
 EMF_RF = 28.28e-3  # peak differential RF EMF of the transient, -30 dBm available
-T0, T1 = 60e-9, 70e-9  # Gc's window: the conv bench's (design notes, item 35)
+T0, T1 = conv.T0, conv.T1  # Gc's window: the conv bench's (design notes, item 35)
 
 
 SOURCE_V2 = 4 * measure.K_B * measure.T_REF * 100.0  # the 100 ohm source at 290 K, V^2/Hz

@@ -4,10 +4,10 @@
 
 Each RUN_DIR is a folder that `signoff run` (or `signoff sim`) left, build/signoff/NAME. A run
 folder is any folder under it that holds run.log (a deck bench's ngspice log) or command.log (a
-command bench's), and no run folder below it: one corner, or one sample at a corner, of one bench. Its wall time runs from
-the oldest to the newest modification time of the files in it (signoff writes the deck first and
-the last post-script output last), so it counts each run's own ngspice and post script, not
-signoff's time before it. A folder's path under RUN_DIR names its stage and bench (spec/BENCH/RUN
+command bench's), and no run folder below it: one corner, or one sample at a corner, of one
+bench. Its wall time runs from the oldest to the newest modification time of the files in it
+(signoff writes the deck first and the last post-script output last), so it counts each run's
+own ngspice and post script, not signoff's time before it. A folder's path under RUN_DIR names its stage and bench (spec/BENCH/RUN
 for the rows, anything else as it stands, such as a planted fault's copy).
 
 The table has one line a stage and bench: runs, wall a run (least and most, s) and the sum of

@@ -118,14 +118,19 @@ def _record(t, x, what="record"):
     return t, x
 
 
-def _slice(t, x, t0, t1, what="record"):
-    """Record points inside [t0, t1], with the interpolated values at t0 and t1 added."""
+def _check_window(t, t0, t1, what="record"):
+    """Raise unless [t0, t1] is a nonempty window inside the record's time t."""
     tol = WHOLE_TOL * (t1 - t0)
     if not t1 > t0:
         raise MeasureError(f"{what}: empty window [{t0:.6g}, {t1:.6g}]")
     if t0 < t[0] - tol or t1 > t[-1] + tol:
         raise MeasureError(f"{what}: window [{t0:.6g}, {t1:.6g}] s is not inside the record "
                            f"[{t[0]:.6g}, {t[-1]:.6g}] s")
+
+
+def _slice(t, x, t0, t1, what="record"):
+    """Record points inside [t0, t1], with the interpolated values at t0 and t1 added."""
+    _check_window(t, t0, t1, what)
     i0, i1 = np.searchsorted(t, t0, "right"), np.searchsorted(t, t1, "left")
     ts = np.concatenate(([t0], t[i0:i1], [t1]))
     xs = np.concatenate(([np.interp(t0, t, x)], x[i0:i1], [np.interp(t1, t, x)]))
@@ -199,9 +204,9 @@ def tones_lsq(t, v, freqs, t0, t1, drift=0, max_cond=100.0, min_points_per_perio
     The fit is a weighted least squares on the record's points in the window, each point
     weighted by its share of the window (from halfway to its neighbours, the first and last to
     the window's edges), so uneven ngspice steps count by the time they span; no point is
-    interpolated. Every line that the record really holds must be listed (or lie where the fit's leakage is negligible): a line
-    left out leaks into the others, as it would into a DFT bin. The window need not hold whole
-    periods of anything.
+    interpolated. Every line that the record really holds must be listed (or lie where the fit's
+    leakage is negligible): a line left out leaks into the others, as it would into a DFT bin.
+    The window need not hold whole periods of anything.
 
     Returns a complex array, one V_i a frequency, in the order of `freqs`. Raises MeasureError
     on a bad record, a window outside it, too few points (fewer than `min_points_per_period` a
@@ -219,7 +224,7 @@ def tones_lsq(t, v, freqs, t0, t1, drift=0, max_cond=100.0, min_points_per_perio
         raise MeasureError(f"tones_lsq: a frequency listed twice in [{listed}] Hz")
     if drift not in range(0, 4):
         raise MeasureError(f"tones_lsq: drift degree {drift!r} must be 0 to 3")
-    _slice(t, v, t0, t1, "tones_lsq")  # the window's checks
+    _check_window(t, t0, t1, "tones_lsq")
     inside = (t >= t0) & (t <= t1)
     ts, vs = t[inside], v[inside]
     unknowns = 1 + drift + 2 * f.size
