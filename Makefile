@@ -2,8 +2,11 @@
 #   make mixer       conversion and noise benches at typical: gain, noise figure and power
 #   make test        the measurement code's tests (the command that .ci/run calls)
 #   make gds         draws the whole mixer: layout/hoplin.py writes build/gds/hoplin.gds
+#   make extracted   Magic's netlist of the drawn mixer (signoff extract, build/extracted/hoplin.spice)
+#                    and the reduced netlist that signoff/hoplin.toml simulates
+#                    (layout/reduce.py, build/reduced/hoplin.spice)
 #   make signoff     the whole sign-off run of both configurations, every bench at every corner
-#                    on the extracted netlist (minutes; needs make gds first)
+#                    on the extracted netlist (minutes; makes the netlists first)
 #   make layout-png  docs/layout.png from build/gds/hoplin.gds (layout/png.py)
 #   make crossings   each block's shortest bench at the five crossings, outside CI
 #   make results     the README's results table from the last sign-off run of both configurations
@@ -17,9 +20,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/hoplin.toml
 
-.PHONY: mixer test gds signoff layout-png crossings results ci
+.PHONY: mixer test gds extracted signoff layout-png crossings results ci
 
-mixer: gds
+mixer: extracted
 	signoff sim $(CONFIG) conv noise --corner tt
 
 test:
@@ -28,7 +31,15 @@ test:
 gds:
 	$(PYTHON_EXE) layout/hoplin.py
 
-signoff: gds
+# Magic's netlist through signoff/hoplin_layout.toml, which names no netlist of its own (with
+# library.extracted set, `signoff extract` copies that file back instead), then each device's
+# parallel fingers as one instance with m (layout/reduce.py, which checks its own output).
+# signoff/hoplin.toml names build/reduced/hoplin.spice; every planted fault builds with this target.
+extracted: gds
+	signoff extract signoff/hoplin_layout.toml hoplin
+	$(PYTHON) layout/reduce.py build/extracted/hoplin.spice build/reduced/hoplin.spice
+
+signoff: extracted
 	signoff run $(CONFIG)
 	signoff run signoff/hoplin_layout.toml
 
@@ -41,7 +52,7 @@ layout-png: gds
 # any figure there is missed or could not be judged.
 CROSSINGS_JOBS ?= 4
 
-crossings: gds
+crossings: extracted
 	$(PYTHON) crossings/run.py --jobs $(CROSSINGS_JOBS) --out build/crossings --command "make crossings CROSSINGS_JOBS=$(CROSSINGS_JOBS)"
 	$(PYTHON) crossings/report.py --out build/crossings --doc docs/crossings.md
 
@@ -57,17 +68,17 @@ RECORDS_RUN = $(PYTHON) records/run.py --jobs $(RECORDS_JOBS) --out build/record
 
 .PHONY: records p1db twotone-sweep mm-record records-model records-doc
 
-records: gds
+records: extracted
 	$(RECORDS_RUN) --command "make records RECORDS_JOBS=$(RECORDS_JOBS)"
 	$(MAKE) records-doc
 
-p1db: gds
+p1db: extracted
 	$(RECORDS_RUN) --bench p1db --command "make p1db RECORDS_JOBS=$(RECORDS_JOBS)"
 
-twotone-sweep: gds
+twotone-sweep: extracted
 	$(RECORDS_RUN) --bench twotone_sweep --command "make twotone-sweep RECORDS_JOBS=$(RECORDS_JOBS)"
 
-mm-record: gds
+mm-record: extracted
 	$(RECORDS_RUN) --bench mm_record --command "make mm-record RECORDS_JOBS=$(RECORDS_JOBS)"
 
 # The model's gain and IIP3 a corner from the last sign-off run (records/model_csv.py), for

@@ -4,7 +4,9 @@ A bench that reads a device's operating point or its noise (@n.<path>.nsg13_lv_n
 onoise_<device>) must name the device as ngspice does. In the schematic that name follows the
 instance hierarchy (n.xdut.xquad.xm3.nsg13_lv_nmos); in the extracted netlist the mixer is one flat
 subcircuit whose devices are X0, X1, ... in the extractor's order, one device a finger, drain and
-source of a finger possibly swapped, and inner nets flattened (xgm.s1 becomes xgm_s1). So the
+source of a finger possibly swapped, and inner nets flattened (xgm.s1 becomes xgm_s1); in the
+reduced extracted netlist (layout/reduce.py) a device's parallel fingers are one instance of the
+finger with m equal to their count, which this module reads as m fingers (w times m wide). So the
 benches do not name devices: they ask for "the sg13_lv_nmos whose gate is xquad.glop and whose
 drain and source are ifp and xa", and this module returns each finger (or multi-finger instance)
 that matches, with its ngspice name, width, finger count and orientation.
@@ -19,7 +21,13 @@ failure raises NetlistError: a line that cannot be parsed, an unknown subcircuit
 port count that does not fit, or a set of parts whose finger count or total width is not the one
 expected. Nothing is skipped silently.
 
-Two facts of the kit's models that the probes rely on (tests/test_netlist.py runs both on ngspice):
+m is read only in a subcircuit that an extraction wrote: one whose .subckt line follows, with
+nothing but comments between, the extraction's line "* CELL, extracted by Magic" (as `signoff
+extract` writes it) or "* CELL, extracted by the project" (as signoff writes a configuration's own
+netlist, also inside the file of a bench's cells). The blocks in cells/ are written without m,
+since copies made with m share one mismatch draw, and a schematic's m is refused.
+
+Three facts of the kit's models that the probes rely on (tests/test_netlist.py runs them on ngspice):
 - sg13_lv_nmos and sg13_lv_pmos are subcircuits around one PSP device N<model>, so a device's
   operating point is @n.<path>.n<model>[ids]; rppd is a subcircuit around the r3_cmc device NR1.
 - PSP takes the terminal at the higher channel potential as its drain: [ids] is the channel
@@ -27,6 +35,8 @@ Two facts of the kit's models that the probes rely on (tests/test_netlist.py run
   signed sum over fingers is therefore sum([ids]) * sign(V(drain net) - V(source net)), the same
   whatever each finger's orientation; multiplying [ids] by the orientation would cancel swapped
   fingers. See channel_current().
+- The kit passes m to its PSP device as mult, and [ids], [vdss] and the device's noise are then
+  those of all m copies: one finger with m = 40 reads as 40 copies of it.
 """
 
 import math
@@ -67,6 +77,28 @@ IGNORED_CARDS = {".param", ".option", ".options", ".temp", ".global", ".model", 
 
 GROUND = {"0", "gnd"}
 
+# The comment line above a subcircuit that an extraction wrote: `signoff extract` ("extracted by
+# Magic") or signoff itself for a configuration's own netlist ("extracted by the project"). Only in
+# such a subcircuit is m read.
+EXTRACTION = re.compile(r"^\* \S+, extracted by (Magic|the project)\s*$")
+
+
+def _extractions(path):
+    """The line numbers of the .subckt lines in a file that follow an extraction's comment line,
+    with only comments and blank lines between."""
+    found, marked = set(), False
+    for n, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        line = raw.strip()
+        if EXTRACTION.match(line):
+            marked = True
+        elif line.lower().startswith(".subckt"):
+            if marked:
+                found.add(n)
+            marked = False
+        elif line and not line.startswith("*"):
+            marked = False
+    return found
+
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$")
@@ -106,6 +138,7 @@ class Subckt:
     ports: list
     elements: list = field(default_factory=list)
     where: str = ""
+    extracted: bool = False  # read from an extraction's file: m is read as a finger count
 
 
 def _logical_lines(path, seen):
@@ -208,6 +241,7 @@ class Netlist:
         current = None
         found = {}
         skipping_control = False
+        extraction = {}  # file -> the line numbers of its extractions' .subckt lines
         for where, line in _logical_lines(path, set()):
             word = line.split()[0].lower()
             if skipping_control:
@@ -226,7 +260,10 @@ class Netlist:
                     if "=" in word2 or word2 == "params:":
                         break
                     ports.append(word2)
-                current = Subckt(words[1], ports, where=where)
+                file, n = where.rsplit(":", 1)
+                if file not in extraction:
+                    extraction[file] = _extractions(file)
+                current = Subckt(words[1], ports, where=where, extracted=int(n) in extraction[file])
             elif word == ".ends":
                 words = line.lower().split()
                 if current is None:
@@ -296,7 +333,7 @@ class Netlist:
                 if len(nodes) != len(terminals):
                     raise NetlistError(f"{el.where}: {el.name!r} ({el.ref}) has {len(nodes)} nodes, "
                                        f"the kit's model has {len(terminals)}")
-                flat.add(Device.of(el, prefix, nodes, flat.instance))
+                flat.add(Device.of(el, prefix, nodes, flat.instance, multiplier=subckt.extracted))
             else:
                 flat.add_nets(nodes)
 
@@ -310,18 +347,23 @@ class Device:
     path: str          # instance path as a bench sees it: xdut.xgm.xm1a, xdut.x12
     model: str
     nets: tuple        # its terminals' nets, in the model's order, as flattened (xgm.s1 or xgm_s1)
-    w: float           # total width (the instance's w), m; 0 where the model has none
+    w: float           # total width (the instance's w, times its m), m; 0 where the model has none
     l: float
-    fingers: int       # ng (1 for a device drawn as one finger, and for two-terminal devices)
+    fingers: int       # ng times m (1 for one finger, and for two-terminal devices)
     where: str
 
     @classmethod
-    def of(cls, el, prefix, nodes, instance):
+    def of(cls, el, prefix, nodes, instance, multiplier=False):
+        """multiplier: the element is an extraction's, whose MOS m is read as m fingers."""
         what = f"{el.where}: {el.name}"
-        for param in ("m", "mult"):
-            if param in el.params and number(el.params[param], f"{what} {param}") != 1:
-                raise NetlistError(f"{what}: {param}={el.params[param]} is not supported "
-                                   "(copies made with m share one mismatch draw; the IP does not use it)")
+        if "mult" in el.params and number(el.params["mult"], f"{what} mult") != 1:
+            raise NetlistError(f"{what}: mult={el.params['mult']} is not supported")
+        m = number(el.params["m"], f"{what} m") if "m" in el.params else 1.0
+        if m != 1 and not (multiplier and el.ref in MOS):
+            raise NetlistError(f"{what}: m={el.params['m']} is not supported outside an extracted netlist's MOS "
+                               "(copies made with m share one mismatch draw; the IP's schematic does not use it)")
+        if m < 1 or m != int(m):
+            raise NetlistError(f"{what}: m={el.params['m']} is no finger count")
         w = number(el.params["w"], f"{what} w") if "w" in el.params else 0.0
         l = number(el.params["l"], f"{what} l") if "l" in el.params else 0.0
         fingers = 1
@@ -331,7 +373,8 @@ class Device:
             ng = number(el.params.get("ng", "1"), f"{what} ng")
             if ng < 1 or ng != int(ng):
                 raise NetlistError(f"{what}: ng={el.params['ng']} is no finger count")
-            fingers = int(ng)
+            fingers = int(ng) * int(m)
+            w *= m
         if w < 0 or l < 0:
             raise NetlistError(f"{what}: negative size")
         return cls(f"{instance}.{prefix}{el.name}", el.ref, tuple(nodes), w, l, fingers, el.where)

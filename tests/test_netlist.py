@@ -203,6 +203,74 @@ def test_channel_current_on_psp(tmp_path, vdrain):
     assert len(onoise) == 1 and onoise[0] > 0  # the rppd's noise is found under its probe name
 
 
+# ---------------------------------------------------------------- m in the reduced extracted netlist
+
+
+def test_m_read_as_fingers_only_in_an_extraction(tmp_path):
+    flat = Netlist.read(CASES / "netlist_m_copies_b.spice").flat("one", "xdut")
+    (part,) = flat.find("sg13_lv_nmos", ("d", "s"), gate="g", fingers=40, width=240e-6)
+    assert part.fingers == 40 and part.w == pytest.approx(240e-6) and part.probe == "n.xdut.x0.nsg13_lv_nmos"
+    # signoff's own copy of a configuration's netlist says "extracted by the project"
+    text = (CASES / "netlist_m_copies_b.spice").read_text()
+    (tmp_path / "given.spice").write_text(text.replace("extracted by Magic", "extracted by the project", 1))
+    assert Netlist.read(tmp_path / "given.spice").flat("one").find("sg13_lv_nmos", ("d", "s"), gate="g",
+                                                                   fingers=40)[0].fingers == 40
+    # as a bench's file of cells holds it: its own first line, then the extraction's
+    (tmp_path / "cells.spice").write_text("* The cells of bench bias\n* xyz\n" + text.replace("* mix,", "* one,", 1))
+    assert Netlist.read(tmp_path / "cells.spice").flat("one").find("sg13_lv_nmos", ("d", "s"), gate="g",
+                                                                   fingers=40)[0].fingers == 40
+    # the same line without the extraction's first line (a schematic) is refused, as is m on a resistor
+    # of an extraction, and an m that is no count
+    for name, body in (("schematic.spice", text.split("\n", 1)[1]),
+                       ("rppd.spice", text.replace("pre_layout=0 m=40", "pre_layout=0\nX1 d s b rppd w=1u l=2u m=2")),
+                       ("half.spice", text.replace("m=40", "m=2.5"))):
+        (tmp_path / name).write_text(body)
+        with pytest.raises(NetlistError, match="m="):
+            Netlist.read(tmp_path / name).flat("one")
+    # an extraction included by a schematic gives its own subcircuits m, not the includer's
+    (tmp_path / "top.spice").write_text(f".include {CASES / 'netlist_m_copies_b.spice'}\n"
+                                        ".subckt top d g s b\nX1 d g s b one\n"
+                                        "X2 d g s b sg13_lv_nmos w=6u l=0.13u m=2\n.ends top\n")
+    with pytest.raises(NetlistError, match="m=2"):
+        Netlist.read(tmp_path / "top.spice").flat("top")
+
+
+def test_m_copies_equal_fingers_on_psp(tmp_path):
+    """One 6 um finger as 40 copies and as one instance with m = 40: equal ids, vdss and noise."""
+    n = 40
+    copies = "\n".join(f"X{i} d g s b sg13_lv_nmos ad=1.14p pd=6.38u as=1.32p ps=7.64u w=6u l=0.13u pre_layout=0"
+                        for i in range(n))
+    (tmp_path / "netlist_m_copies_a.spice").write_text(f".subckt copies d g s b\n{copies}\n.ends copies\n")
+    (tmp_path / "netlist_m_copies_b.spice").write_text((CASES / "netlist_m_copies_b.spice").read_text())
+    flat_a = Netlist.read(tmp_path / "netlist_m_copies_a.spice").flat("copies", "xa")
+    flat_b = Netlist.read(tmp_path / "netlist_m_copies_b.spice").flat("one", "xb")
+    parts_a = flat_a.find("sg13_lv_nmos", ("d", "s"), gate="g", fingers=n, width=n * 6e-6)
+    parts_b = flat_b.find("sg13_lv_nmos", ("d", "s"), gate="g", fingers=n, width=n * 6e-6)
+    probes = nl.channel_current("ids_a", parts_a, "v(da)", "0") + nl.channel_current("ids_b", parts_b, "v(db)", "0")
+    probes += [f"let vdss_a = @{parts_a[0].probe}[vdss]", f"let vdss_b = @{parts_b[0].probe}[vdss]"]
+    noise_a = ["let noise_a = 0"] + [f"let noise_a = noise_a + onoise_{p.probe}^2" for p in parts_a]
+    noise_a.append("let noise_a = sqrt(noise_a)")
+    noise_b = [f"let noise_b = onoise_{parts_b[0].probe}"]
+    pdk = os.environ["PDK_ROOT"]
+    deck = (CASES / "netlist_m_copies.cir").read_text().replace("$PDK_ROOT", pdk).replace("FINGERS", str(n))
+    deck = deck.replace("PROBES", "\n".join(probes)).replace("NOISE_A", "\n".join(noise_a))
+    deck = deck.replace("NOISE_B", "\n".join(noise_b))
+    (tmp_path / "m.cir").write_text(deck)
+    osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    (tmp_path / ".spiceinit").write_text("".join(f"osdi {osdi / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi")))
+    run = subprocess.run(["ngspice", "-b", "m.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                         env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert not re.search(r"(?i)error|no such vector", run.stdout + run.stderr), run.stdout + run.stderr
+    got = {k: float(v) for k, v in re.findall(r"(?m)^(\S+) = (\S+)\s*$", run.stdout)}
+    # about 6 mA through 100 ohm: a per-copy [ids] (a factor of 40) or a lost m would show at once
+    assert 3e-3 < got["ids_a"] < 1e-2
+    assert got["ids_b"] == pytest.approx(got["ids_a"], rel=1e-6)
+    assert got["v(db)"] == pytest.approx(got["v(da)"], rel=1e-6)
+    assert got["vdss_a"] > 0.05 and got["vdss_b"] == pytest.approx(got["vdss_a"], rel=1e-6)
+    assert got["noise_a"] > 1e-10 and got["noise_b"] == pytest.approx(got["noise_a"], rel=1e-6)
+
+
 # ---------------------------------------------------------------- the bias bench's post script
 
 
