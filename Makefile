@@ -61,9 +61,12 @@ crossings: extracted
 # ss_hot, on the extracted mixer; every run in its own folder under build/records, RECORDS_JOBS
 # ngspice runs at once (at most 4); a run that finished is not rerun (records/run.py). records-doc
 # writes docs/records.md and its plots (records/report.py; RECORDS_MODEL=FILE, a CSV
-# corner,gain_db,iip3_dbm, draws the model's lines) and fails while any run is missing or failed.
+# corner,gain_db,iip3_dbm, draws the model's lines; RECORDS_BESIDE=FILE sets an earlier record's
+# figures beside, by default the finger-by-finger one) and fails while any run is missing or failed.
 RECORDS_JOBS ?= 4
 RECORDS_MODEL ?=
+# The finger-by-finger record's figures (records/finger_record.csv), set beside this record's.
+RECORDS_BESIDE ?= records/finger_record.csv
 RECORDS_RUN = $(PYTHON) records/run.py --jobs $(RECORDS_JOBS) --out build/records
 
 .PHONY: records p1db twotone-sweep mm-record records-model records-doc
@@ -88,7 +91,8 @@ records-model:
 
 records-doc:
 	$(PYTHON) records/report.py --out build/records --doc docs/records.md --plots docs \
-		$(if $(RECORDS_MODEL),--model $(RECORDS_MODEL)) --command "make records-doc$(if $(RECORDS_MODEL), RECORDS_MODEL=$(RECORDS_MODEL))"
+		$(if $(RECORDS_MODEL),--model $(RECORDS_MODEL)) $(if $(RECORDS_BESIDE),--beside $(RECORDS_BESIDE)) \
+		--command "make records-doc$(if $(RECORDS_MODEL), RECORDS_MODEL=$(RECORDS_MODEL))"
 
 RUN ?= the last `make signoff`
 

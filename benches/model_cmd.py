@@ -38,10 +38,15 @@ respells decks, not command benches), run one after the other, one thread each:
   conv   the whole mixer's conversion transient (the conv bench's stimulus and window: 70 ns,
          one DFT over 60 to 70 ns), for comparison only: no figure of it enters the model.
   twotone  the whole mixer's two-tone (the twotone bench's tones, 1.895 and 1.905 GHz, at its
-         upper level, -30 dBm a tone, and its 15 ps time-step ceiling; 300 ns, one DFT over 100
+         upper level, -30 dBm a tone, and its 5 ps time-step ceiling; 300 ns, one DFT over 100
          to 300 ns), for comparison only:
          the transistors' IIP3 of the worse IM3 side at that level (the twotone bench holds the
          3:1 slope between two levels; this run has one).
+
+Time-step ceilings: 5 ps in lo, gm, quad and twotone; 10 ps in conv, as the conv bench. On the
+reduced extracted netlist (one instance with m a device) the fit at a 10 ps ceiling read the
+model's IIP3 0.09 dB low at tt and the two-tone at 15 ps 0.56 dB low; at 5 ps both read within
+0.011 dB of Magic's finger-by-finger netlist (design notes, item 36).
 
 The model (hoplin/model.py):
   alpha(dV) = i_if(dV) / G_x; c1 = the Fourier coefficient a_-1 of alpha(dV(t)) over the LO run;
@@ -167,7 +172,7 @@ class Bench:
     def lo(self):
         test = (f"BIZ ifn ifp I = {I_TEST}*min(time/tr,1)*sin(2*pi*{F_IF:.6g}*time)\n")
         self.run("lo", RF_OFF + LO_ON + IF_LOAD + test,
-                 ["tran 5p 60n 0 10p",
+                 ["tran 5p 60n 0 5p",
                   f"wrdata lo.dat v({self.glop}) v({self.glon}) v({self.xa}) v({self.xb}) v(ifp) v(ifn)"],
                  ["lo.dat"])
         d = self.table("lo.dat", ["time", f"v({self.glop})", f"v({self.glon})", f"v({self.xa})",
@@ -215,9 +220,9 @@ class Bench:
         rf = f".param emf_tone={EMF_TONE[0]}\nBRF ert 0 V = {two_tones('emf_tone/2', TT_TONES)}\n" + RF_AC
         control = [f"ac lin 1 {F_RF:.6g} {F_RF:.6g}", "let i_x = (i(vxa) - i(vxb)) / 2",
                    "let gx_re = real(i_x)", "let gx_im = imag(i_x)", "print gx_re gx_im",
-                   "tran 5p 130n 0 10p", "wrdata gm_low.dat i(vxa) i(vxb)",
+                   "tran 5p 130n 0 5p", "wrdata gm_low.dat i(vxa) i(vxb)",
                    f"alterparam emf_tone={EMF_TONE[1]}", "reset",
-                   "tran 5p 130n 0 10p", "wrdata gm_high.dat i(vxa) i(vxb)"]
+                   "tran 5p 130n 0 5p", "wrdata gm_high.dat i(vxa) i(vxb)"]
         log = self.run("gm", rf + LO_OFF + forced + IF_LOAD, control, ["gm_*.dat"])
         g_ac = complex(spice.printed(log, "gx_re"), spice.printed(log, "gx_im"))
         fund, im3, diff = [], [], []
@@ -237,11 +242,11 @@ class Bench:
         drive = (f".param i_tone={amps[0]:.6e}\n.param i_cm=0\n"
                  f"BIXA 0 {self.xa} I = {{i_cm}} + {two_tones('i_tone')}\n"
                  f"BIXB {self.xb} 0 I = {two_tones('i_tone')} - {{i_cm}}\n")
-        control = ["tran 5p 125n 0 10p", "wrdata quad_low.dat v(ifp) v(ifn)",
+        control = ["tran 5p 125n 0 5p", "wrdata quad_low.dat v(ifp) v(ifn)",
                    f"alterparam i_cm={I_CM:.6e}", "reset",
-                   "tran 5p 125n 0 10p", "wrdata quad_cm.dat v(ifp) v(ifn)",
+                   "tran 5p 125n 0 5p", "wrdata quad_cm.dat v(ifp) v(ifn)",
                    "alterparam i_cm=0", f"alterparam i_tone={amps[1]:.6e}", "reset",
-                   "tran 5p 125n 0 10p", "wrdata quad_high.dat v(ifp) v(ifn)"]
+                   "tran 5p 125n 0 5p", "wrdata quad_high.dat v(ifp) v(ifn)"]
         self.run("quad", RF_OFF + LO_ON + drive + IF_LOAD, control, ["quad_*.dat"])
         fund, im3 = [], []
         for name in ("quad_low.dat", "quad_high.dat", "quad_cm.dat"):
@@ -285,7 +290,7 @@ class Bench:
         f1, f2 = TT_TONES
         sines = f"(sin(2*pi*{f1:.6g}*time) + sin(2*pi*{f2:.6g}*time))"
         rf = rf_source(EMF_TONE[0], sines)
-        self.run("twotone", rf + LO_ON + IF_LOAD, ["tran 5p 300n 0 15p", "wrdata twotone.dat v(ifp) v(ifn)"],
+        self.run("twotone", rf + LO_ON + IF_LOAD, ["tran 5p 300n 0 5p", "wrdata twotone.dat v(ifp) v(ifn)"],
                  ["twotone.dat"])
         d = self.table("twotone.dat", ["time", "v(ifp)", "v(ifn)"])
         t, v = d["time"], d["v(ifp)"] - d["v(ifn)"]

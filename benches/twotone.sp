@@ -7,10 +7,12 @@
 * third-order products at 85 and 115 MHz; 5 MHz divides every tone, so the 200 ns window from
 * 100 ns holds whole periods of all. One transient a level (alterparam and reset between them);
 * benches/twotone.py takes one DFT a tone over the window and the IIP3 of the worse side, and
-* fails unless the products rise 3 +/- 0.3 dB per dB between the levels. Time-step ceiling 15 ps:
-* the IIP3 reads +0.186, +0.188, +0.197 and -0.67 dBm at 5, 10, 15 and 20 ps (tt), -0.642 and
-* -0.631 dBm at 10 and 15 ps (ss_hot, the worst corner), and 15 ps takes a quarter less time
-* (design notes, items 27 and 35).
+* fails unless the products rise 3 +/- 0.3 dB per dB between the levels. Time-step ceiling 5 ps:
+* on the reduced extracted netlist (one instance with m a device) the IIP3 at tt reads +0.186,
+* +0.068 and -0.580 dBm at 5, 10 and 15 ps, where Magic's netlist, one instance a finger, read
+* +0.186, +0.188, +0.197 and -0.67 dBm at 5, 10, 15 and 20 ps: the two agree at 5 ps, and the
+* reduced netlist at 5 ps takes a third of the finger-by-finger run's time at 15 ps (design
+* notes, items 27, 35 and 36).
 
 .include ../cells/hoplin.spice
 .include fixture.spice
@@ -39,12 +41,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn)
-tran 5p 300n 0 15p
+tran 5p 300n 0 5p
 wrdata twotone_low.dat v(ifp) v(ifn)
 alterparam emf_tone=28.28m
 reset
 save v(ifp) v(ifn)
-tran 5p 300n 0 15p
+tran 5p 300n 0 5p
 wrdata twotone_high.dat v(ifp) v(ifn)
 .endc
 .end

@@ -1,7 +1,8 @@
 """Writes docs/records.md and its plots from the records' runs (the second half of `make records`).
 
     python3 records/report.py [--out build/records] [--doc docs/records.md] [--plots docs]
-                              [--model FILE] [--fit-max -30] [--command TEXT] [--no-plots]
+                              [--model FILE] [--beside FILE] [--fit-max -30] [--command TEXT]
+                              [--no-plots]
 
 Reads OUT/manifest.json (records/run.py) and every planned run's folder (records/results.py):
 - p1db: the gain at each RF level and corner, and the input P1dB (records/analysis.py:
@@ -17,6 +18,10 @@ as failed or not run, never dropped; a corner whose figure can't be made says wh
 --model FILE (CSV with the header corner,gain_db,iip3_dbm) draws the model's lines (slope 1 and 3)
 beside the transistors' in the two-tone plot and tabulates them; without it the doc says that the
 model's curve is not drawn yet.
+
+--beside FILE (CSV figure,corner,value, after comment lines that say where its figures come from)
+sets an earlier record's figures beside this one's, with the difference: the record on the reduced
+extracted netlist beside the one made finger by finger (records/finger_record.csv).
 
 Plots (matplotlib, Agg, imported only when plotting): records_p1db.png (gain against input power
 with the 1 dB point, four corners) and records_twotone.png (fundamental and IM3 against input
@@ -90,6 +95,68 @@ def read_model(path):
     if not model:
         raise RecordError(f"{path}: no corner")
     return model
+
+
+# The figures that --beside may name: key -> (label, the corner's figure of this record, digits).
+def _mm(fig, stat):
+    return lambda data, corner: (data["mm"]["stats"][fig][stat]
+                                 if data["mm"]["run"]["corner"] == corner and isinstance(data["mm"]["stats"][fig], dict)
+                                 else None)
+
+
+def _fit(part, key):
+    return lambda data, corner: (data[part][corner][key] if isinstance(data[part].get(corner), dict) else None)
+
+
+def _sweep_worse(data, corner):
+    r = data["sweep_fit"].get(corner)
+    return min(r[s]["iip3_dbm"] for s in SIDES) if isinstance(r, dict) else None
+
+
+BESIDE = {
+    "gain_m30_db": ("gain at -30 dBm (P1dB runs), dB", _fit("p1db_fit", "gain_ref_db"), 2),
+    "p1db_dbm": ("input P1dB, dBm", _fit("p1db_fit", "p1db_in_dbm"), 2),
+    "sweep_iip3_dbm": ("two-tone sweep IIP3, worse side, dBm", _sweep_worse, 2),
+    **{f"mm_{fig}_{stat}_{unit}": (f"mismatch record, {label} {what}, {unit}", _mm(f"{fig}_{unit}", key), 3)
+       for fig, label, unit in (("gain", "gain", "db"), ("iip3", "IIP3", "dbm"))
+       for stat, key, what in (("mean", "mean", "mean"), ("sigma", "sigma", "sigma"), ("min", "min", "least"),
+                               ("max", "max", "greatest"), ("m3s", "mean_minus_3sigma", "mean - 3 sigma"))},
+}
+
+
+def read_beside(path):
+    """(note, {(figure, corner): value}) from a CSV figure,corner,value after '#' comment lines
+    (the note: where the figures come from, which must be said)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise RecordError(f"{path}: cannot read ({err.strerror})") from None
+    lines = [line for line in text.splitlines() if line.strip()]
+    note = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
+    rows = list(csv.reader(line for line in lines if not line.startswith("#")))
+    if not note:
+        raise RecordError(f"{path}: no comment line saying where its figures come from")
+    if not rows or [c.strip() for c in rows[0]] != ["figure", "corner", "value"]:
+        raise RecordError(f"{path}: the first line after the comments must be figure,corner,value")
+    figures = {}
+    for n, row in enumerate(rows[1:], 2):
+        if len(row) != 3:
+            raise RecordError(f"{path}: row {n}: {len(row)} fields, need 3")
+        figure, corner = row[0].strip(), row[1].strip()
+        if figure not in BESIDE:
+            raise RecordError(f"{path}: row {n}: unknown figure {figure!r}")
+        try:
+            value = float(row[2])
+        except ValueError:
+            raise RecordError(f"{path}: row {n}: {row[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{path}: row {n}: the value is not finite")
+        if (figure, corner) in figures:
+            raise RecordError(f"{path}: row {n}: {figure} at {corner} twice")
+        figures[(figure, corner)] = value
+    if not figures:
+        raise RecordError(f"{path}: no figure")
+    return " ".join(note), figures
 
 
 def run_result(out, manifest, run):
@@ -234,7 +301,7 @@ def run_end(manifest):
     return max(ends).strftime("%Y-%m-%d %H:%M UTC") if ends else "none"
 
 
-def write_doc(path, data, problems, manifest, args, plots, model):
+def write_doc(path, data, problems, manifest, args, plots, model, beside=None):
     corners = manifest["corners"]
     first, last = run_dates(manifest)
     commands = [i["command"] for i in manifest.get("invocations", [])]
@@ -377,6 +444,19 @@ def write_doc(path, data, problems, manifest, args, plots, model):
     if notrun:
         L += [f"Samples not run: {ranges(notrun)}. `make mm-record` runs the record again (all "
               f"{run['samples']}: signoff cannot run one sample alone).", ""]
+    if beside is not None:
+        note, figures = beside
+        L += ["## Beside the earlier record", "",
+              f"File: {args.beside}. {note}", "",
+              "| figure | corner | this record | earlier record | this less earlier |", "|---|---|---|---|---|"]
+        for (figure, corner), then in figures.items():
+            label, get, digits = BESIDE[figure]
+            now = get(data, corner)
+            if now is None:
+                L.append(f"| {label} | {corner} | not made | {fmt(then, digits)} | |")
+            else:
+                L.append(f"| {label} | {corner} | {fmt(now, digits)} | {fmt(then, digits)} | {fmt(now - then, digits)} |")
+        L.append("")
     Path(path).write_text("\n".join(L).rstrip() + "\n")
 
 
@@ -490,6 +570,7 @@ def main(argv=None):
     ap.add_argument("--plots", default="docs", help="folder for the PNGs")
     ap.add_argument("--no-plots", action="store_true")
     ap.add_argument("--model", default=None, help="CSV corner,gain_db,iip3_dbm: the model's lines beside the transistors'")
+    ap.add_argument("--beside", default=None, help="CSV figure,corner,value of an earlier record, set beside this one")
     ap.add_argument("--fit-max", type=float, default=-30.0, help="highest level a tone (dBm) in the intercept fit")
     ap.add_argument("--command", default=None, help="the command to name in the doc (the Makefile gives its own)")
     a = ap.parse_args(argv)
@@ -497,6 +578,7 @@ def main(argv=None):
     try:
         manifest = load_manifest(out)
         model = read_model(a.model) if a.model else None
+        beside = read_beside(ROOT / a.beside) if a.beside else None
         data, problems = build(out, manifest, a.fit_max, model)
     except (ReportError, RecordError) as err:
         print(f"records report: {err}", file=sys.stderr)
@@ -515,7 +597,7 @@ def main(argv=None):
                      + ("; dashed: model file" if model else ""), model)
         plots["twotone"] = p.name
     doc = ROOT / a.doc
-    write_doc(doc, data, problems, manifest, a, plots, model)
+    write_doc(doc, data, problems, manifest, a, plots, model, beside)
     print(f"records report: wrote {a.doc}" + (f" and {len(plots)} plots" if plots else "")
           + f"; {len(problems)} problem(s)")
     for p in problems:

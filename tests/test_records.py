@@ -15,6 +15,7 @@ from records import analysis, post_p1db, post_twotone, report, results
 from records.analysis import RecordError
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parents[1]
 
 
 def dbm_of_emf(e, r=100.0):
@@ -318,3 +319,42 @@ def test_report_model_file(tmp_path):
         report.read_model(CASES / "records_model_garbled.csv")
     with pytest.raises(RecordError, match="cannot read"):
         report.read_model(tmp_path / "none.csv")
+
+
+def test_report_beside_file(tmp_path):
+    note, figures = report.read_beside(ROOT / "records" / "finger_record.csv")
+    assert "finger" in note and figures[("p1db_dbm", "ss_hot")] == -10.47
+    assert figures[("mm_iip3_m3s_dbm", "ss_hot")] == -1.087 and len(figures) == 22
+    # each figure names this record's own: a mean read as sigma, or a swapped corner, would show
+    data = {"p1db_fit": {"tt": {"gain_ref_db": 5.1, "p1db_in_dbm": -9.6}, "ss_hot": "no runs"},
+            "sweep_fit": {"tt": {"lower": {"iip3_dbm": 0.3}, "upper": {"iip3_dbm": -0.2}}},
+            "mm": {"run": {"corner": "ss_hot"}, "stats": {"gain_db": {"mean": 4.8, "sigma": 0.05, "min": 4.6, "max": 4.9,
+                                                                      "mean_minus_3sigma": 4.65},
+                                                          "iip3_dbm": "too few"}}}
+    assert report.BESIDE["p1db_dbm"][1](data, "tt") == -9.6 and report.BESIDE["p1db_dbm"][1](data, "ss_hot") is None
+    assert report.BESIDE["sweep_iip3_dbm"][1](data, "tt") == -0.2  # the worse side, in either order
+    data["sweep_fit"]["tt"] = {"lower": {"iip3_dbm": -0.4}, "upper": {"iip3_dbm": 0.1}}
+    assert report.BESIDE["sweep_iip3_dbm"][1](data, "tt") == -0.4
+    assert report.BESIDE["mm_gain_sigma_db"][1](data, "ss_hot") == 0.05
+    assert report.BESIDE["mm_gain_m3s_db"][1](data, "ss_hot") == 4.65
+    assert report.BESIDE["mm_gain_mean_db"][1](data, "tt") is None  # the record ran at ss_hot only
+    assert report.BESIDE["mm_iip3_mean_dbm"][1](data, "ss_hot") is None
+
+
+@pytest.mark.parametrize("text, match", [
+    ("figure,corner,value\np1db_dbm,tt,-9.5\n", "comment"),
+    ("# note\nfigure,value\np1db_dbm,-9.5\n", "figure,corner,value"),
+    ("# note\nfigure,corner,value\np1db,tt,-9.5\n", "unknown figure"),
+    ("# note\nfigure,corner,value\np1db_dbm,tt,minus nine\n", "not a number"),
+    ("# note\nfigure,corner,value\np1db_dbm,tt,-9.5,1\n", "fields"),
+    ("# note\nfigure,corner,value\np1db_dbm,tt,-9.5\np1db_dbm,tt,-9.6\n", "twice"),
+    ("# note\nfigure,corner,value\np1db_dbm,tt,nan\n", "finite"),
+    ("# note\nfigure,corner,value\n", "no figure"),
+])
+def test_report_beside_file_garbled(tmp_path, text, match):
+    path = tmp_path / "beside.csv"
+    path.write_text(text)
+    with pytest.raises(RecordError, match=match):
+        report.read_beside(path)
+    with pytest.raises(RecordError, match="cannot read"):
+        report.read_beside(tmp_path / "none.csv")
