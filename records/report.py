@@ -69,29 +69,42 @@ def load_manifest(out):
     return m
 
 
-def read_model(path):
-    """{corner: (gain_db, iip3_dbm)} from a CSV with the header corner,gain_db,iip3_dbm."""
+def _csv_table(path, header):
+    """(comment lines, [(row number, fields)]) of a small CSV whose first line after its '#'
+    comment lines is `header`; every row has as many fields as the header."""
     try:
         text = Path(path).read_text()
     except OSError as err:
         raise RecordError(f"{path}: cannot read ({err.strerror})") from None
-    rows = list(csv.reader(line for line in text.splitlines() if line.strip()))
-    if not rows or [c.strip() for c in rows[0]] != ["corner", "gain_db", "iip3_dbm"]:
-        raise RecordError(f"{path}: the first line must be corner,gain_db,iip3_dbm")
-    model = {}
+    lines = [line for line in text.splitlines() if line.strip()]
+    notes = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
+    rows = list(csv.reader(line for line in lines if not line.startswith("#")))
+    if not rows or [c.strip() for c in rows[0]] != header:
+        raise RecordError(f"{path}: the first line after any comments must be {','.join(header)}")
     for n, row in enumerate(rows[1:], 2):
-        if len(row) != 3:
-            raise RecordError(f"{path}:{n}: {len(row)} fields, need 3")
+        if len(row) != len(header):
+            raise RecordError(f"{path}: row {n}: {len(row)} fields, need {len(header)}")
+    return notes, list(enumerate(rows[1:], 2))
+
+
+def _finite(path, n, text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"{path}: row {n}: {what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{path}: row {n}: {what} is not finite")
+    return value
+
+
+def read_model(path):
+    """{corner: (gain_db, iip3_dbm)} from a CSV with the header corner,gain_db,iip3_dbm."""
+    model = {}
+    for n, row in _csv_table(path, ["corner", "gain_db", "iip3_dbm"])[1]:
         corner = row[0].strip()
-        try:
-            gain, iip3 = float(row[1]), float(row[2])
-        except ValueError:
-            raise RecordError(f"{path}:{n}: gain or IIP3 is not a number") from None
-        if not (math.isfinite(gain) and math.isfinite(iip3)):
-            raise RecordError(f"{path}:{n}: gain or IIP3 is not finite")
         if corner in model:
-            raise RecordError(f"{path}:{n}: corner {corner} twice")
-        model[corner] = (gain, iip3)
+            raise RecordError(f"{path}: row {n}: corner {corner} twice")
+        model[corner] = (_finite(path, n, row[1], "gain"), _finite(path, n, row[2], "IIP3"))
     if not model:
         raise RecordError(f"{path}: no corner")
     return model
@@ -127,36 +140,20 @@ BESIDE = {
 def read_beside(path):
     """(note, {(figure, corner): value}) from a CSV figure,corner,value after '#' comment lines
     (the note: where the figures come from, which must be said)."""
-    try:
-        text = Path(path).read_text()
-    except OSError as err:
-        raise RecordError(f"{path}: cannot read ({err.strerror})") from None
-    lines = [line for line in text.splitlines() if line.strip()]
-    note = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
-    rows = list(csv.reader(line for line in lines if not line.startswith("#")))
-    if not note:
+    notes, rows = _csv_table(path, ["figure", "corner", "value"])
+    if not notes:
         raise RecordError(f"{path}: no comment line saying where its figures come from")
-    if not rows or [c.strip() for c in rows[0]] != ["figure", "corner", "value"]:
-        raise RecordError(f"{path}: the first line after the comments must be figure,corner,value")
     figures = {}
-    for n, row in enumerate(rows[1:], 2):
-        if len(row) != 3:
-            raise RecordError(f"{path}: row {n}: {len(row)} fields, need 3")
+    for n, row in rows:
         figure, corner = row[0].strip(), row[1].strip()
         if figure not in BESIDE:
             raise RecordError(f"{path}: row {n}: unknown figure {figure!r}")
-        try:
-            value = float(row[2])
-        except ValueError:
-            raise RecordError(f"{path}: row {n}: {row[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}: row {n}: the value is not finite")
         if (figure, corner) in figures:
             raise RecordError(f"{path}: row {n}: {figure} at {corner} twice")
-        figures[(figure, corner)] = value
+        figures[(figure, corner)] = _finite(path, n, row[2], "value")
     if not figures:
         raise RecordError(f"{path}: no figure")
-    return " ".join(note), figures
+    return " ".join(notes), figures
 
 
 def run_result(out, manifest, run):

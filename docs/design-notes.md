@@ -616,3 +616,54 @@ Figures below are from `signoff sim signoff/hoplin.toml model --corner C` on the
     than the one on e1d6baf that design review C1 quotes (60 minutes on an idle machine): the same benches
     run about 1.6 times slower a run on this machine (pd 479 to 533 s a run here against 323 s
     there, offset 102 to 108 s against 60 s).
+
+## The reduced extracted netlist (design review N1 to N4 and N6)
+
+Every bench of signoff/hoplin.toml now simulates build/reduced/hoplin.spice: Magic's netlist of
+the drawn mixer (`make extracted`: `signoff extract signoff/hoplin_layout.toml hoplin`) with each
+device's parallel fingers written as one instance of the finger with m equal to their count and
+the fingers' mean junction areas and perimeters on each net (layout/reduce.py, which refuses a
+netlist that Magic did not write and checks its own output); 404 MOS instances become 60, and
+every capacitor, resistor and kit device stays as Magic wrote it. signoff takes it through
+`library.extracted` and checks it against the schematic and Magic's capacitance.
+signoff/hoplin_layout.toml keeps signoff's own extraction for DRC, LVS and its drawn-gain row.
+
+36. **The two-tone read 0.78 dB low on the reduced netlist** (`signoff sim signoff/hoplin.toml
+    twotone --corner tt` on commit a3afee7, 2026-12-26: -0.580 dBm against +0.197 dBm on Magic's
+    netlist in the CI run on df7d3da; the model bench at tt read its own two-tone -0.373 dBm and
+    the model's IIP3 -0.093 dBm, against +0.195 and -0.0003 dBm there). Cause: not the circuit.
+    m copies of a finger with the fingers' mean junctions are the fingers (tests/test_netlist.py
+    runs 40 fingers against one instance with m = 40 on ngspice: equal ids, vdss and noise), but
+    under the same time-step ceiling the transient of 60 instances takes other steps than that of
+    404, and the two-tone's IM3, 80 dB under its tones, follows the step error (item 35's step
+    study found it on Magic's netlist at 20 ps). Hand runs of the twotone bench's own deck at tt
+    (signoff's deck with its ceiling changed, one thread each, 2026-12-26):
+
+    | netlist | ceiling | IIP3, dBm (worse side) | CPU s |
+    |---|---|---|---|
+    | reduced | 5 ps | +0.1857 | 132 |
+    | reduced | 10 ps | +0.0675 | 72 |
+    | reduced | 15 ps | -0.5803 | 75 |
+    | Magic's, a finger an instance | 5 ps | +0.1857 | 775 |
+    | Magic's, a finger an instance | 15 ps | +0.1966 | 280 |
+
+    At 5 ps every figure that the two print agrees to the fourth decimal (both sides at both
+    levels, the IM3 slope 3.0017, the tones' gain 5.1838 dB). Fix: every two-tone transient runs
+    at a 5 ps ceiling: the twotone bench, the model bench's fit runs (lo, gm, quad: at 10 ps its
+    IIP3 read 0.09 dB low) and its comparison two-tone, and the records' sweep and mismatch decks.
+    The model bench at tt then reads IIP3 -0.0053 dBm, its two-tone +0.1844 dBm (agreement
+    0.190 dB) and its gain 5.1955 dB against conv's 5.1628 dB (0.033 dB). The conv bench and the
+    others keep their ceilings, where the reduced netlist reads as Magic's: conv 5.1628 against
+    5.1629 dB, noise 9.4138 against 9.4137 dB, bias I0 2.0573 mA and M1's margin 0.1907 V as
+    there (tt). The reduced netlist's 5 ps two-tone (132 s) still takes half the time of Magic's
+    netlist at 15 ps (280 s on an idle core; 470 to 587 s in the CI run on df7d3da).
+
+37. **The bias bench refused the reduced netlist** (`signoff sim signoff/hoplin.toml bias
+    --corner tt` on a first form of a3afee7: "m=40 is not supported outside an extracted
+    netlist's MOS"): design review N2's case, after the probes had learnt m. They read m only in a
+    file whose first line says that an extraction wrote it, and signoff hands a command bench one
+    file of its cells whose first line is its own ("* The cells of bench bias"), with the
+    extraction's line ("* hoplin, extracted by the project") below it. Fix: hoplin/netlist.py
+    reads m in a subcircuit whose .subckt line follows an extraction's line with only comments
+    between, and still refuses it anywhere else (tests: a bench's file of cells, a schematic that
+    includes an extraction, m on a resistor, a fractional m).
