@@ -751,8 +751,9 @@ def write_datasheet(a, runs, gds, wk, tt, duty, conv, pending, not_done, plots):
     add("")
     add(f"Every figure here comes from one sign-off: **{a.run}** (configurations {name_list}, "
         "`signoff run signoff/NAME.toml`). Each says where it comes from: *extracted* is the netlist "
-        "that signoff extracts (C-only) from the drawn cell, with sg13_lv transistors and the kit's rppd "
-        "and MIM; *schematic* is cells/hoplin.spice; *model* is the behavioural model (bench \"model\"). "
+        "that Magic extracts (C-only) from the drawn cell, with sg13_lv transistors and the kit's rppd "
+        "and MIM: in run hoplin as `make extracted` reduces it (each device's parallel fingers as one "
+        "instance of the finger with m, layout/reduce.py), in run hoplin_layout finger by finger; *schematic* is cells/hoplin.spice; *model* is the behavioural model (bench \"model\"). "
         "\"not run\" marks a row whose bench has not run. State is signoff's verdict.")
     add("")
     add("## What Hoplin is")

@@ -138,7 +138,7 @@ class Subckt:
     ports: list
     elements: list = field(default_factory=list)
     where: str = ""
-    extracted: bool = False  # read from an extraction's file: m is read as a finger count
+    extracted: bool = False  # written by an extraction: its MOS m is read as a finger count
 
 
 def _logical_lines(path, seen):

@@ -297,10 +297,8 @@ def main(argv=None):
         return 1
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(result)
-    before = sum(1 for line in text.splitlines() if re.match(r"^X\S*\s", line, re.I) and
-                 any(f" {m} " in f" {line.lower()} " for m in MOS))
-    after = sum(1 for line in result.splitlines() if re.match(r"^X\S*\s", line, re.I) and
-                any(f" {m} " in f" {line.lower()} " for m in MOS))
+    fingers = [item for kind, item in parse(text, str(source))[1] if kind == "mos"]
+    before, after = len(fingers), len({f.group() for f in fingers})
     print(f"reduce.py: wrote {target}: {before} MOS fingers as {after} instances; every other line as Magic wrote it")
     return 0
 

@@ -130,8 +130,8 @@ BESIDE = {
     "gain_m30_db": ("gain at -30 dBm (P1dB runs), dB", _fit("p1db_fit", "gain_ref_db"), 2),
     "p1db_dbm": ("input P1dB, dBm", _fit("p1db_fit", "p1db_in_dbm"), 2),
     "sweep_iip3_dbm": ("two-tone sweep IIP3, worse side, dBm", _sweep_worse, 2),
-    **{f"mm_{fig}_{stat}_{unit}": (f"mismatch record, {label} {what}, {unit}", _mm(f"{fig}_{unit}", key), 3)
-       for fig, label, unit in (("gain", "gain", "db"), ("iip3", "IIP3", "dbm"))
+    **{f"mm_{fig}_{stat}_{unit}": (f"mismatch record, {label} {what}, {shown}", _mm(f"{fig}_{unit}", key), 3)
+       for fig, label, unit, shown in (("gain", "gain", "db", "dB"), ("iip3", "IIP3", "dbm", "dBm"))
        for stat, key, what in (("mean", "mean", "mean"), ("sigma", "sigma", "sigma"), ("min", "min", "least"),
                                ("max", "max", "greatest"), ("m3s", "mean_minus_3sigma", "mean - 3 sigma"))},
 }

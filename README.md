@@ -10,9 +10,12 @@ it returns to full gain in well under a microsecond.
 
 Where it stands: every block is on transistors, the whole mixer is drawn (one klayout.db script),
 and every bench runs on the netlist extracted from that drawing, at four corners and under
-mismatch. A behavioural model is fitted at each corner from block runs on that extracted netlist,
-and the datasheet (docs/datasheet.md, `make datasheet`) is made from the sign-off run. What is not
-done is listed below and in `signoff/pending`.
+mismatch: Magic's netlist with each device's parallel fingers written as one instance of the
+finger with m (`make extracted`, layout/reduce.py), which simulates the same circuit five to six
+times faster. A behavioural model is fitted at each corner from block runs on that extracted
+netlist, and the datasheet (docs/datasheet.md, `make datasheet`) is made from the sign-off run.
+The IF gm-C filter behind the mixer is the next work. What is not done is listed below and in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -58,47 +61,51 @@ inner nets that benches hold or probe (xquad_glop, xquad_glon, xa, xb, vbn, vbp,
 
 ## Results
 
-Every figure below is from the **extracted** mixer: the netlist that signoff extracts (Magic,
-capacitance only) from build/gds/hoplin.gds, sg13_lv transistors finger by finger, the kit's rppd
-and MIM. Rows whose "from" column reads "model, fitted on extracted" are the behavioural model's
+Every figure below is from the **extracted** mixer: the netlist that Magic extracts (capacitance
+only) from build/gds/hoplin.gds through `signoff extract`, reduced by layout/reduce.py (`make
+extracted`: each device's parallel fingers as one instance of the finger with m equal to their
+count and the fingers' mean junctions on each net; 404 MOS instances become 60; every capacitor,
+resistor and kit device as Magic wrote it), with the kit's rppd and MIM; signoff checks it against
+the schematic and Magic's capacitance (`library.extracted`). `hoplin_layout` rows run on signoff's
+own extraction, finger by finger. Rows whose "from" column reads "model, fitted on extracted" are the behavioural model's
 (below), fitted from block runs on that netlist at the same corner. The table is written by
 docs/results.py (`make results`) from the run it names; the state column is signoff's verdict.
 Rows with 3-sigma figures are mean +/- 3 sigma of 24 fixed-seed mismatch samples; "samples" rows
 give the least and greatest sample. `hoplin_layout` rows are the drawn mixer's own configuration
 (DRC, LVS and the extracted gain).
 
-<!-- results table: made by docs/results.py from the CI run of 2026-12-25 (.ci/run on a clean clone of commit df7d3da, empty HOME, 80.8 minutes on 8 cores) -->
+<!-- results table: made by docs/results.py from the CI run of 2026-12-26 (.ci/run on a clean clone of commit cdc460c, empty HOME, 17.2 minutes on 8 cores) -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | state |
 |---|---|---|---|---|---|---|---|---|
 | mixes_tt | at least 3 | dB | 5.163 |  |  |  | extracted | met |
 | conv_gain | at least 3 | dB | 5.163 | 6.193 | 4.869 | 4.025 | extracted | met |
 | nf_dsb | at most 13 | dB | 9.414 | 8.23 | 10.2 | 10.4 | extracted | met |
-| iip3 | at least -4 | dBm | -3.06e-04 | -0.2343 | -0.6 | 0.01519 | model, fitted on extracted | met |
-| model_gain | at most 0.5 | dB | 0.03087 | 0.05405 | 0.05336 | 0.01805 | model, fitted on extracted | met |
+| iip3 | at least -4 | dBm | -0.005256 | -0.2387 | -0.6 | 0.007996 | model, fitted on extracted | met |
+| model_gain | at most 0.5 | dB | 0.03267 | 0.05545 | 0.05539 | 0.01996 | model, fitted on extracted | met |
 | wake | at most 1 | us | 0.14 | 0.18 | 0.16 | 0.11 | extracted | met |
 | pd_current | at most 5 | uA | 0.0501 | 0.0342 | 0.0554 | 0.6695 | extracted | met |
 | startup | at most 2 | us | 0.083 | 0.0966 | 0.0969 | 0.0834 | extracted | met |
-| offset | at least -25, at most 25 | mV | -8.959 to 8.167 (3 sigma) |  |  |  | extracted | met |
+| offset | at least -25, at most 25 | mV | -10.23 to 12.1 (3 sigma) |  |  |  | extracted | met |
 | power | at most 10 | mW | 7.715 |  |  |  | extracted | met |
-| model_iip3_agreement | at most 1 | dB | 0.1956 | 0.2889 | 0.09605 | 0.241 | model, fitted on extracted | met |
+| model_iip3_agreement | at most 1 | dB | 0.1896 | 0.2804 | 0.08451 | 0.2474 | model, fitted on extracted | met |
 | bias_i0 | at least 1.75, at most 2.37 | mA | 2.057 | 1.925 | 1.92 | 2.154 | extracted | met |
 | bias_m1_margin | at least 0.1 | V | 0.1907 | 0.1093 | 0.1221 | 0.2517 | extracted | met |
 | bias_sw_vds | at least 0.2 | V | 0.3113 | 0.2626 | 0.2348 | 0.3946 | extracted | met |
-| bias_i0_mismatch | at least 1.75, at most 2.37 | mA | 1.806 to 2.247 (3 sigma) | 1.694 to 2.098 (3 sigma) |  |  | extracted | missed: pending |
-| bias_m1_margin_mismatch | at least 0.1 | V | 0.1414 to 0.2317 (3 sigma) | 0.07609 to 0.1376 (3 sigma) |  |  | extracted | missed: pending |
-| twotone_iip3 | at least -4 | dBm | 0.1966 | 0.0443 | -0.6305 | -0.2245 | extracted | met |
-| twotone_iip3_budget | at least -1 | dBm | 0.1966 | 0.0443 | -0.6305 | -0.2245 | extracted | met |
-| twotone_iip3_budget_tt | at least 2 | dBm | 0.1966 |  |  |  | extracted | missed: pending |
+| bias_i0_mismatch | at least 1.75, at most 2.37 | mA | 1.669 to 2.458 (3 sigma) | 1.574 to 2.285 (3 sigma) |  |  | extracted | missed: pending |
+| bias_m1_margin_mismatch | at least 0.1 | V | 0.1407 to 0.2243 (3 sigma) | 0.0755 to 0.13 (3 sigma) |  |  | extracted | missed: pending |
+| twotone_iip3 | at least -4 | dBm | 0.1857 | 0.0299 | -0.6455 | -0.2381 | extracted | met |
+| twotone_iip3_budget | at least -1 | dBm | 0.1857 | 0.0299 | -0.6455 | -0.2381 | extracted | met |
+| twotone_iip3_budget_tt | at least 2 | dBm | 0.1857 |  |  |  | extracted | missed: pending |
 | conv_gain_budget | at least 4.5 | dB | 5.163 | 6.193 | 4.869 | 4.025 | extracted | missed: pending |
 | nf_budget | at most 11.5 | dB | 9.414 | 8.23 | 10.2 | 10.4 | extracted | met |
-| conv_gain_mismatch | at least 3 | dB |  |  | 4.708 to 4.946 (24 samples) |  | extracted | met |
+| conv_gain_mismatch | at least 3 | dB |  |  | 4.436 to 4.989 (24 samples) |  | extracted | met |
 | duty_wake | at most 1 | us | 0.241 | 0.291 | 0.2739 | 0.193 | extracted | met |
-| duty_sleep | at most 5 | uA | 1.025 | 1.743 | 1.374 | 1.883 | extracted | met |
-| wake_pulse_min | at least 30 | ns | 59.84 | 83.07 | 78.87 | 45.27 | extracted | met |
+| duty_sleep | at most 5 | uA | 1.025 | 1.743 | 1.374 | 1.884 | extracted | met |
+| wake_pulse_min | at least 30 | ns | 59.85 | 83.07 | 78.87 | 45.27 | extracted | met |
 | wake_pulse_max | at most 100 | ns | 59.95 | 86.39 | 79.02 | 45.3 | extracted | met |
 | offset_systematic | at least -2, at most 2 | mV | -0.0963 | -0.1159 | -0.1125 | -0.0801 | extracted | met |
 | nf_dsb_stretch (stretch) | at most 10 | dB | 9.414 |  |  |  | extracted | met |
-| iip3_stretch (stretch) | at least 0 | dBm | -3.06e-04 | -0.2343 | -0.6 | 0.01519 | model, fitted on extracted | missed |
+| iip3_stretch (stretch) | at least 0 | dBm | -0.005256 | -0.2387 | -0.6 | 0.007996 | model, fitted on extracted | missed |
 | conv_gain_drawn | at least 3 | dB | 5.163 | 6.193 | 4.869 | 4.025 | extracted | met |
 | corners |  |  |  |  |  |  |  | met: tt, ss_cold, ss_hot, ff_hot |
 | drc (hoplin) |  |  |  |  |  |  | layout | met: no violation |
@@ -116,13 +123,17 @@ analysis, so .noise runs at 1.9 GHz with the quad held and the switching factor 
 same bench is applied. On the padded schematic at tt the PMOS feeds make 16% of the output noise
 each, Rs 11% each, the bleeds 9%, M1 and M2 8% (noise_shares bench, schematic run).
 
-Records too long for CI (`make records`, docs/records.md, extracted, run on 2026-12-25): input
-P1dB -9.53, -10.43, -10.47 and -8.41 dBm at tt, ss_cold, ss_hot and ff_hot; the two-tone sweep
-from -40 to -20 dBm a tone extrapolates to -0.71 (ss_hot) to +0.17 dBm (tt) on the worse side,
-with the model's lines beside it; 100 fixed-seed mismatch samples at ss_hot read gain 4.86 dB
-(4.67 dB at mean - 3 sigma) and IIP3 -0.56 dBm (-1.09 dBm at mean - 3 sigma, one level, the 3:1
-slope assumed), so under mismatch the plan's -1 dBm budget, which its row holds at each corner
-without mismatch, is 0.09 dB short at 3 sigma.
+Records too long for CI (`make records`, docs/records.md, on the reduced extracted netlist, run on
+2026-12-26): input P1dB -9.58, -10.43, -10.49 and -8.43 dBm at tt, ss_cold, ss_hot and ff_hot; the
+two-tone sweep from -40 to -20 dBm a tone extrapolates to -0.71 (ss_hot) to +0.17 dBm (tt) on the
+worse side, with the model's lines beside it; 100 fixed-seed mismatch samples at ss_hot read gain
+4.86 dB (4.62 dB at mean - 3 sigma) and IIP3 -0.60 dBm (-1.22 dBm at mean - 3 sigma, one level,
+the 3:1 slope assumed), so under mismatch the plan's -1 dBm budget, which its row holds at each
+corner without mismatch, is 0.22 dB short at 3 sigma. The record on Magic's netlist, one instance a
+finger (2026-12-25), stands beside it there: the same P1dB within 0.05 dB and sweep within 0.01 dB,
+and the samples' spread wider on the reduced netlist (IIP3 at mean - 3 sigma -1.22 against
+-1.09 dBm), which gives each merged device one draw of the kit's width and length errors where the
+drawn fingers have one each (design notes, item 38).
 
 The five crossings of supply, temperature, process and passives (`make crossings`, outside CI,
 docs/crossings.md) ran on the padded schematic before the mixer was drawn; two miss the plan's
@@ -148,7 +159,7 @@ figure of those enters the fit. The model meets the specification's gain agreeme
 IIP3 (at least -4 dBm), and its IIP3 is within the review's 1 dB of the transistors' own two-tone
 at every corner (design notes, items 30 to 32: the first three attempts left out the IF load's
 share and the second-order path, and read 0.5 to 2.6 dB high). Its 0 dBm stretch is missed at
-ss_cold and ss_hot. Its planted fault (tests/faults/rf_sources_tied.patch) ties the RF pair's
+tt, ss_cold and ss_hot (-0.005, -0.24 and -0.60 dBm) and met at ff_hot (+0.008 dBm). Its planted fault (tests/faults/rf_sources_tied.patch) ties the RF pair's
 sources alike in the schematic and the layout script: the operating point holds and the lost
 degeneration takes the model's IIP3 below -4 dBm, which the row iip3 must catch (design notes,
 item 33).
@@ -158,7 +169,9 @@ item 33).
     make mixer       # draws the mixer, then conv and noise at typical on the extracted netlist
     make test        # the tests (the test command that CI calls)
     make gds         # build/gds/hoplin.gds from layout/hoplin.py
-    make signoff     # the whole sign-off of both configurations, one after the other (about an hour)
+    make extracted   # Magic's netlist (signoff extract) and the reduced one that the benches run
+                     # (layout/reduce.py, build/reduced/hoplin.spice)
+    make signoff     # the whole sign-off of both configurations, one after the other (about 20 minutes)
     make results     # this README's results table from the last sign-off run
     make datasheet   # docs/datasheet.md and its plots from the last sign-off run (matplotlib:
                      # docs/requirements.txt)
@@ -176,31 +189,39 @@ and judges it against the specification's limits (`signoff/hoplin.toml` includes
 Today `signoff/hoplin_layout.toml` ends SIGNOFF PASS (DRC, LVS, extraction and the drawn gain)
 and `signoff/hoplin.toml` ends SIGNOFF OPEN: everything that fails stands in `signoff/pending`.
 
-`.ci/run` took 80.8 minutes on 8 cores and 474.9 CPU-minutes (user plus system, `/usr/bin/time`
-over the whole run) on a clean clone with an empty HOME (the CI run named above): the sign-off's
-spec part 49.1 minutes and its planted faults 31.5 minutes, beside the drawn mixer's run. The
-longest runs are the wake bench (21 minutes a corner: 2 us after the PD edge, as the specification
-defines it) and the model bench (19 to 22 minutes a corner; signoff reruns it at the four corners,
-two at a time, for the planted model fault, 13 to 17 minutes each there). The extracted netlist
-has each finger as a device of its own, 404 MOS instances against 64 in the schematic, and
-ngspice's time follows that count (design notes, items 27, 34 and 35). Every run was cut to what
-its figure needs: no figure of the table above moved by more than 0.013 dB (or dBm; the power by
-0.010 mW) from the CI run on 5a33037 (design notes, item 35);
-the design review's budget for this (finding C1: 40 minutes on 8 cores, 200 CPU-minutes) is still
-missed, and so is the 30 minutes aimed at (signoff/pending, row ci_time). The 120-minute limit
-holds on 8 cores; a 2-core machine would need about 475 / 2 = 238 minutes and fail it. The CI run
-on commit 5b276c3 (the same benches; pending rows and docs added) read every figure the same, in
-80.5 minutes and 473.3 CPU-minutes.
+`.ci/run` took 17.2 minutes on 8 cores and 85.6 CPU-minutes (user plus system, `/usr/bin/time`
+over the whole run, nothing else running) on a clean clone with an empty HOME (the CI run named
+above): the sign-off's spec part 522 s and its planted faults 495 s (each rebuilds its own reduced
+netlist with `make extracted` and is caught at every corner), beside the drawn mixer's run. That
+is within the plan's budget (30 minutes on 8 cores; 150 CPU-minutes for the two mixer
+configurations); a 2-core machine would need about 85.6 / 2 = 43 minutes. The longest runs are the
+model bench (261 to 271 s a corner, and 233 to 249 s again for the planted model fault) and the
+wake bench (229 to 288 s a corner: 2 us after the PD edge, as the specification defines it). Magic
+writes one MOS instance a finger, 404 against 64 in the schematic, and ngspice's time follows that
+count; the reduced netlist has 60. The two-tone runs at a 5 ps time-step ceiling on it (the twotone
+bench, the model bench's fit and comparison runs, the records): at 15 ps it read 0.78 dB low, at
+5 ps it reads as Magic's netlist (design notes, item 36). Every figure of the results table is
+within 0.01 dB (or its unit's equal) of the CI run on df7d3da on Magic's netlist, except the
+two-tone (0.011 to 0.015 dBm lower: that run's 15 ps ceiling) and the mismatch rows (wider: one draw
+of the kit's width and length errors an instance; bias_i0_mismatch, met at tt on Magic's netlist,
+misses there now and stays pending): design notes, item 38, with the bench-time table. The run cuts
+before it (item 35) had brought CI from 60 to 80 minutes to 80.8 minutes and 474.9 CPU-minutes on a
+loaded machine.
 
 ## What is not done
 
 `signoff/pending` lists every row that is not met and every part not built, with its reason and
 best figure; CI prints it. In short:
-- stretch, printed and gating nothing: the model's IIP3 of 0 dBm is missed at ss_cold and ss_hot
-  (-0.23 and -0.60 dBm, extracted; the transistors' own two-tone reads +0.05 and -0.50 dBm);
+- the IF gm-C filter and the chain (the architecture's Part 3): not built yet;
+- stretch, printed and gating nothing: the model's IIP3 of 0 dBm is missed at tt, ss_cold and
+  ss_hot (-0.005, -0.24 and -0.60 dBm, model fitted on the extracted netlist; the transistors' own
+  two-tone in the model bench reads +0.18, +0.04 and -0.52 dBm);
 - missed after three recorded attempts: I0 and M1's margin under mismatch at ss_cold, the plan's
-  +2 dBm IIP3 budget at tt (+0.20 dBm) and its 4.5 dB gain budget at ff_hot (4.03 dB); the
+  +2 dBm IIP3 budget at tt (+0.19 dBm) and its 4.5 dB gain budget at ff_hot (4.02 dB); the
   specification's own limits on gain, noise and the transistors' IIP3 are met at every corner;
+- I0 under mismatch also misses at tt on the reduced netlist (3 sigma 1.669 to 2.458 mA against
+  1.75 to 2.37; 1.806 to 2.247 on Magic's netlist, one instance a finger), where M1 and M2 each take
+  one draw of the kit's width and length errors (design notes, item 38);
 - drawn otherwise than the architecture's layout section asks: the LO gate nets glop and glon are
   not mirror images (glon climbs to the upper LO capacitor; 52 against 50 fF of wiring), and xa
   and xb are equal straps rather than mirror images (95 against 94 fF).
@@ -208,7 +229,8 @@ best figure; CI prints it. In short:
 ## Files
 
 - `cells/`: the five blocks and the top level (SPICE subcircuits).
-- `layout/`: hoplin.py (the whole mixer's layout script) and png.py (the picture).
+- `layout/`: hoplin.py (the whole mixer's layout script), reduce.py (the reduced extracted
+  netlist's generator, `make extracted`) and png.py (the picture).
 - `benches/`: one ngspice deck and one post script a bench; command benches (bias_cmd.py,
   noise_shares.py, model_cmd.py) that write their own decks for the extracted netlist; `fixture.spice` is the bench's
   50 uA reference (a kit PMOS mirror output), not part of the IP.

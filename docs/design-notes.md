@@ -667,3 +667,105 @@ signoff/hoplin_layout.toml keeps signoff's own extraction for DRC, LVS and its d
     reads m in a subcircuit whose .subckt line follows an extraction's line with only comments
     between, and still refuses it anywhere else (tests: a bench's file of cells, a schematic that
     includes an extraction, m on a resistor, a fractional m).
+
+38. **Every figure on the reduced netlist beside Magic's** (design review N1 and N6; the issue's
+    equality table). "Reduced" is the CI run on cdc460c (.ci/run on a clean clone, empty HOME,
+    2026-12-26, 8 cores, nothing else running: the README's results table); "Magic's" is the CI
+    run on df7d3da (the same rows on Magic's netlist, one MOS instance a finger; d8ed03f reads the
+    same). The bound: 0.01 dB, 0.01 dBm, 0.01 us, 0.1 mV, 0.01 mA, 0.001 V or the unit's equal,
+    or the difference explained. Magic's figures are the results table's as that run printed
+    them (four significant digits where the table has no more).
+
+    | row | tt: reduced / Magic's | ss_cold | ss_hot | ff_hot | within the bound |
+    |---|---|---|---|---|---|
+    | conv_gain (and mixes_tt, conv_gain_budget, conv_gain_drawn's own run unchanged), dB | 5.1628 / 5.163 | 6.1929 / 6.193 | 4.8691 / 4.869 | 4.0246 / 4.025 | yes |
+    | nf_dsb (nf_budget, nf_dsb_stretch), dB | 9.4138 / 9.414 | 8.2305 / 8.23 | 10.2048 / 10.2 | 10.3971 / 10.4 | yes |
+    | iip3 (model; iip3_stretch), dBm | -0.0053 / -0.0003 | -0.2387 / -0.2343 | -0.6000 / -0.6 | +0.0080 / +0.0152 | yes: -0.005, -0.004, 0.000, -0.007 |
+    | model_gain, dB | 0.0327 / 0.0309 | 0.0554 / 0.0541 | 0.0554 / 0.0534 | 0.0200 / 0.0181 | yes |
+    | model_iip3_agreement, dB | 0.1896 / 0.1956 | 0.2804 / 0.2889 | 0.0845 / 0.0961 | 0.2474 / 0.241 | at ss_hot 0.0115 over: the two-tone's ceiling, below |
+    | wake, us | 0.14 / 0.14 | 0.18 / 0.18 | 0.16 / 0.16 | 0.11 / 0.11 | yes |
+    | pd_current, uA | 0.0501 / 0.0501 | 0.0342 / 0.0342 | 0.0554 / 0.0554 | 0.6695 / 0.6695 | yes |
+    | startup, us | 0.083 / 0.083 | 0.0966 / 0.0966 | 0.0969 / 0.0969 | 0.0834 / 0.0834 | yes |
+    | power, mW | 7.715 / 7.715 | | | | yes |
+    | bias_i0, mA | 2.0573 / 2.057 | 1.9245 / 1.925 | 1.9201 / 1.92 | 2.1536 / 2.154 | yes |
+    | bias_m1_margin, V | 0.1907 / 0.1907 | 0.1093 / 0.1093 | 0.1221 / 0.1221 | 0.2517 / 0.2517 | yes |
+    | bias_sw_vds, V | 0.3113 / 0.3113 | 0.2626 / 0.2626 | 0.2348 / 0.2348 | 0.3946 / 0.3946 | yes |
+    | twotone_iip3 (and its two budget rows), dBm | +0.1857 / +0.1966 | +0.0299 / +0.0443 | -0.6455 / -0.6305 | -0.2381 / -0.2245 | no: 0.011 to 0.015 lower, the ceiling, below |
+    | duty_wake, us | 0.241 / 0.241 | 0.291 / 0.291 | 0.2739 / 0.2739 | 0.193 / 0.193 | yes |
+    | duty_sleep, uA | 1.0246 / 1.025 | 1.7433 / 1.743 | 1.3738 / 1.374 | 1.8836 / 1.883 | yes |
+    | wake_pulse_min, ns | 59.846 / 59.84 | 83.073 / 83.07 | 78.866 / 78.87 | 45.268 / 45.27 | yes |
+    | wake_pulse_max, ns | 59.949 / 59.95 | 86.394 / 86.39 | 79.022 / 79.02 | 45.303 / 45.3 | yes |
+    | offset_systematic, mV | -0.0963 / -0.0963 | -0.1159 / -0.1159 | -0.1125 / -0.1125 | -0.0801 / -0.0801 | yes |
+    | hoplin_layout: drc, lvs, pex, conv_gain_drawn | the same | | | | yes: signoff's own extraction, unchanged |
+
+    The two-tone: Magic's netlist was run at a 15 ps ceiling, the reduced one at 5 ps (item 36).
+    At tt Magic's netlist at 5 ps reads +0.1857 dBm, the reduced figure to the fourth decimal
+    (hand run, item 36); at ss_cold, ss_hot and ff_hot it reads +0.0299, -0.6455 and -0.2381 dBm,
+    and every other figure that the twotone post script prints (both sides at both levels, the
+    slope, the tones' gain) equals the reduced netlist's in this CI run to the fourth decimal
+    (hand runs of the CI run's own decks at each corner with Magic's netlist in place of the
+    reduced one, 2026-12-26, 814 to 1029 CPU-s each). The model's IIP3 agreement follows its own
+    two-tone, run at the same ceilings.
+
+    The mismatch rows, side by side (24 fixed-seed samples each; signoff's seeds):
+
+    | row | reduced | Magic's |
+    |---|---|---|
+    | offset, tt, mean +/- 3 sigma, mV | -10.23 to +12.10 | -8.96 to +8.17 |
+    | bias_i0_mismatch, tt, mA | 1.669 to 2.458 (missed) | 1.806 to 2.247 (met) |
+    | bias_i0_mismatch, ss_cold, mA | 1.574 to 2.285 (missed) | 1.694 to 2.098 (missed) |
+    | bias_m1_margin_mismatch, tt, mean - 3 sigma, V | 0.1407 | 0.1414 |
+    | bias_m1_margin_mismatch, ss_cold, V | 0.0755 (missed) | 0.0761 (missed) |
+    | conv_gain_mismatch, ss_hot, least to greatest sample, dB | 4.436 to 4.989 | 4.708 to 4.946 |
+
+    Reading: the circuit is the same, the mismatch model is not. One instance with m takes one
+    draw: the kit scales its threshold and mobility sigma by 1/sqrt(m l w), so those keep the
+    spread of the fingers, but its absolute width and length errors (4 nm and 2 nm a draw) no
+    longer average over the fingers, as they do over Magic's 40 instances of M1 (and as they did
+    over the schematic's four instances M1A to M1D). Hand run (`signoff sim signoff/hoplin.toml
+    offset --corner tt -j 4` in a copy of cdc460c's tree whose reduced netlist leaves M1's and
+    M2's 80 fingers as Magic wrote them, everything else reduced): I0 1.795 to 2.310 mA (sigma
+    0.086 mA against 0.132 mA reduced and 0.074 mA on Magic's netlist), M1's margin 0.1328 V,
+    offset -11.15 to +11.97 mV. So the one draw of M1 and M2 makes most of I0's added spread:
+    the length error of 2 nm a draw is 1.5% of M1's 0.13 um channel, and I0, the remainder of
+    M1's 3.0 mA after the bleed, moves by about 1.5 times M1's relative change. The offset's
+    added spread lies elsewhere (it stays about 12 mV with M1 and M2 finger by finger), among the
+    other merged devices; which of them was not separated here. The reduced netlist reads the
+    wider spread, the safe side. bias_i0_mismatch, met at tt on Magic's
+    netlist, misses there on the reduced one; the row was already pending for ss_cold, and its
+    pending reason now gives both corners on both netlists. Nothing was mended in the circuit: the
+    drawn mixer is unchanged, and the figures on Magic's netlist stand beside it. The records'
+    100 samples at ss_hot (docs/records.md, both records side by side) read the same way: gain
+    mean 4.856 dB on both, sigma 0.079 against 0.062 dB; IIP3 at mean - 3 sigma -1.22 against
+    -1.09 dBm.
+
+    Time (the same CI run on cdc460c): .ci/run took 17.2 minutes of wall (1033 s) and 85.6
+    CPU-minutes (user 5084 s, system 55 s, `/usr/bin/time` over the whole run): the sign-off's
+    spec part 522 s, its planted faults 495 s (all three caught), beside the drawn mixer's run.
+    Against the plan's budget (architecture, Part 2: the two mixer configurations at most 150
+    CPU-minutes, the whole of CI 30 minutes on 8 cores): met, and the 2-core estimate is about
+    85.6 / 2 = 43 minutes. Bench table (docs/run_times.py on the run's folders; the sum of the
+    runs' walls, 5499 s, within 7% of the run's CPU time):
+
+    | stage and bench | runs | wall a run, s (least to most) | sum of walls, s |
+    |---|---|---|---|
+    | hoplin:spec/model | 4 | 261 to 271 | 1059 |
+    | hoplin:spec/wake | 4 | 229 to 288 | 1041 |
+    | hoplin:faults/rf_sources_tied/run/spec/model | 4 | 233 to 249 | 967 |
+    | hoplin:spec/twotone | 4 | 136 to 143 | 557 |
+    | hoplin:spec/offset | 48 | 10 to 14 | 555 |
+    | hoplin_layout:spec/conv | 4 | 84 to 110 | 379 |
+    | hoplin:faults/ibias_path_closed_in_pd/run/spec/pd | 4 | 49 to 58 | 219 |
+    | hoplin:spec/pd | 4 | 44 to 54 | 200 |
+    | hoplin:spec/conv_mm | 24 | 5 to 7 | 145 |
+    | hoplin:spec/duty | 4 | 33 to 36 | 140 |
+    | hoplin:spec/noise | 4 | 18 to 20 | 75 |
+    | hoplin:spec/conv | 4 | 14 to 18 | 65 |
+    | hoplin:spec/bias | 4 | 11 to 12 | 46 |
+    | hoplin:faults/lo_feed_under_rf_gate/run/spec/offset0 | 4 | 5 to 6 | 22 |
+    | hoplin:spec/offset0 | 4 | 5 to 6 | 21 |
+    | hoplin:spec/startup | 4 | 2 to 2 | 8 |
+    | all | 128 | | 5499 |
+
+    The drawn mixer's own conv runs (hoplin_layout, Magic's netlist) are now the fourth longest
+    line, at 84 to 110 s a corner against 14 to 18 s on the reduced netlist.
