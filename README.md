@@ -11,11 +11,11 @@ it returns to full gain in well under a microsecond.
 Where it stands: every block is on transistors, the whole mixer is drawn (one klayout.db script),
 and every bench runs on the netlist extracted from that drawing, at four corners and under
 mismatch: Magic's netlist with each device's parallel fingers written as one instance of the
-finger with m (`make extracted`, layout/reduce.py), which simulates the same circuit five to six
-times faster. A behavioural model is fitted at each corner from block runs on that extracted
-netlist, and the datasheet (docs/datasheet.md, `make datasheet`) is made from the sign-off run.
-The IF gm-C filter behind the mixer is the next work. What is not done is listed below and in
-`signoff/pending`.
+finger with m (`make extracted`, layout/reduce.py), which simulates the same circuit in a fifth
+of the time (the conv bench at tt: design review N1). A behavioural model is fitted at each
+corner from block runs on that extracted netlist, and the datasheet (docs/datasheet.md, `make
+datasheet`) is made from the sign-off run. The IF gm-C filter behind the mixer is the next work.
+What is not done is listed below and in `signoff/pending`.
 
 ## Block diagram
 
