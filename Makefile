@@ -1,12 +1,15 @@
 # Hoplin: the main job, the tests, the layout and the sign-off.
 #   make mixer       conversion and noise benches at typical: gain, noise figure and power
+#   make filter      the IF filter alone at typical: trim search, f0, Q, gain, rejection, noise
+#   make rx          the chain (drawn mixer and filter) at typical: its conversion gain
 #   make test        the measurement code's tests (the command that .ci/run calls)
 #   make gds         draws the whole mixer: layout/hoplin.py writes build/gds/hoplin.gds
 #   make extracted   Magic's netlist of the drawn mixer (signoff extract, build/extracted/hoplin.spice)
 #                    and the reduced netlist that signoff/hoplin.toml simulates
 #                    (layout/reduce.py, build/reduced/hoplin.spice)
-#   make signoff     the whole sign-off run of both configurations, every bench at every corner
-#                    on the extracted netlist (minutes; makes the netlists first)
+#   make signoff     the whole sign-off run of the three configurations (the mixer, the drawn
+#                    mixer, the chain), every bench at every corner on the extracted mixer
+#                    (minutes; makes the netlists first)
 #   make layout-png  docs/layout.png from build/gds/hoplin.gds (layout/png.py)
 #   make crossings   each block's shortest bench at the five crossings, outside CI
 #   make results     the README's results table from the last sign-off run of both configurations
@@ -19,11 +22,18 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/hoplin.toml
+RX := signoff/hoplin_rx.toml
 
-.PHONY: mixer test gds extracted signoff layout-png crossings results ci
+.PHONY: mixer filter rx test gds extracted signoff layout-png crossings results ci
 
 mixer: extracted
 	signoff sim $(CONFIG) conv noise --corner tt
+
+filter:
+	signoff sim $(RX) gmc_ac --corner tt
+
+rx: extracted
+	signoff sim $(RX) rx_conv --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -42,6 +52,7 @@ extracted: gds
 signoff: extracted
 	signoff run $(CONFIG)
 	signoff run signoff/hoplin_layout.toml
+	signoff run $(RX)
 
 layout-png: gds
 	$(PYTHON_EXE) layout/png.py build/gds/hoplin.gds docs/layout.png

@@ -10,3 +10,12 @@ XMRD rd rd aux aux sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 IREF rd 0 50u
 XMRO ibias rd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends hoplin_bench_ref
+
+* The IF filter's reference, as the mixer's at half the current: 25 uA into IBIASF from VDD through
+* a kit PMOS mirror output, live in sleep too; the diode side from aux, not counted. The same 4 um
+* by 1 um devices at half the current keep the output's compliance down to about VDD - 0.3 V.
+.subckt hoplin_bench_reff ibiasf vdd aux
+XMRD rd rd aux aux sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+IREF rd 0 25u
+XMRO ibiasf rd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends hoplin_bench_reff

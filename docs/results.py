@@ -1,6 +1,7 @@
 """Writes the README's results table from a sign-off run: every row at every corner.
 
-    python3 docs/results.py --run "TEXT" [--readme README.md] CONFIG_RUN_DIR[=SOURCE] ...
+    python3 docs/results.py --run "TEXT" [--readme README.md] [--table NAME]
+                            [--prefix-source PREFIX=SOURCE ...] CONFIG_RUN_DIR[=SOURCE] ...
 
 Each CONFIG_RUN_DIR is a folder that `signoff run` left (build/signoff/NAME): its report.json
 gives each row's state as signoff judged it, with the limit it printed, and spec/values.csv the
@@ -8,8 +9,12 @@ figure at each corner or sample, and its drc, lvs and pex checks (where it has t
 SOURCE says where the figures come from ("extracted", "schematic"); a row whose figure the model
 bench prints (figure = "model.*" in the configuration or its locked limits) reads "model, fitted on"
 SOURCE.
+--prefix-source gives the rows whose names start with PREFIX a SOURCE of their own (the chain's
+rows, on the extracted mixer and the filter's schematic, beside the filter's own, on its schematic).
 The table replaces what lies between the README's two marker lines; the first marker names this
-script and the run (--run). It judges nothing itself: the state column is signoff's.
+script and the run (--run). --table NAME selects another pair of markers ("<!-- NAME results
+table: made by docs/results.py" and "<!-- end of NAME results table -->"), so the README can hold a
+table a configuration. It judges nothing itself: the state column is signoff's.
 """
 
 import argparse
@@ -106,7 +111,24 @@ def limit_of(text):
     return m.group(1) if m else ""
 
 
-def table(runs):
+def markers(name=None):
+    """The two marker lines of the table `name` (None: the README's first table)."""
+    if name is None:
+        return BEGIN, END
+    if not re.fullmatch(r"[a-z][a-z0-9_-]*", name):
+        raise ResultsError(f"table name {name!r}: lower-case letters, digits, - and _ only")
+    return (f"<!-- {name} results table: made by docs/results.py", f"<!-- end of {name} results table -->")
+
+
+def source_of(name, source, prefixes):
+    """The row's source: the first prefix that the row's name starts with, else the run's."""
+    for prefix, label in prefixes:
+        if name.startswith(prefix):
+            return label
+    return source
+
+
+def table(runs, prefixes=()):
     lines = ["| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | state |",
              "|---|---|---|---|---|---|---|---|---|"]
     model = model_rows()
@@ -124,7 +146,8 @@ def table(runs):
                 state = "missed: pending" if c else "not measured: pending"
             else:
                 state = "FAILED"
-            src = (f"model, fitted on {source}" if name in model else source) if c else ""
+            own = source_of(name, source, prefixes)
+            src = (f"model, fitted on {own}" if name in model else own) if c else ""
             lines.append(row_line(name, limit_of(text), units.get(name, ""), c, src, state))
         for check in ("drc", "lvs", "pex"):
             for it in checks.get(check, {}).get("items", []):
@@ -137,7 +160,8 @@ def table(runs):
                 continue
             name, said, text = m.group(1), m.group(2), m.group(3) or ""
             c = cells(name, rows)
-            src = (f"model, fitted on {source}" if name in model else source) if c else ""
+            own = source_of(name, source, prefixes)
+            src = (f"model, fitted on {own}" if name in model else own) if c else ""
             lines.append(row_line(f"{name} (stretch)", limit_of(text), units.get(name, ""), c, src, said))
     return "\n".join(lines)
 
@@ -147,9 +171,17 @@ def main(argv):
     p.add_argument("runs", nargs="+", metavar="RUN_DIR[=SOURCE]")
     p.add_argument("--run", required=True, help="the run that made the figures, as the README names it")
     p.add_argument("--readme", default="README.md")
+    p.add_argument("--table", default=None, help="the name of another table's markers")
+    p.add_argument("--prefix-source", action="append", default=[], metavar="PREFIX=SOURCE")
     a = p.parse_args(argv)
     runs = [(r.split("=", 1) + ["extracted"])[:2] for r in a.runs]
-    body = table(runs)
+    prefixes = []
+    for item in a.prefix_source:
+        if "=" not in item or not item.split("=", 1)[0] or not item.split("=", 1)[1]:
+            raise ResultsError(f"--prefix-source {item!r}: give PREFIX=SOURCE")
+        prefixes.append(tuple(item.split("=", 1)))
+    BEGIN, END = markers(a.table)
+    body = table(runs, prefixes)
     readme = Path(a.readme)
     text = readme.read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):

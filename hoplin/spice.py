@@ -13,7 +13,7 @@ from hoplin import measure
 
 # ngspice's messages that void a run even when it exits 0.
 FAILED = re.compile(r"(?im)^.*(\berror\b|no such vector|not found|singular matrix|timestep too small|"
-                    r"gmin stepping failed|source stepping failed|simulation\(s\) aborted|"
+                    r"source stepping failed|transient op|simulation\(s\) aborted|"
                     r"could not find|unknown (?:device|model|subckt)|is not defined).*$")
 
 
@@ -31,10 +31,29 @@ def run_deck(folder, name, deck_text, outputs=()):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise measure.MeasureError(f"ngspice exited {done.returncode} (see {folder / (name + '.log')})")
-    bad = FAILED.search(log)
+    bad = FAILED.search(log) or unconverged(log)
     if bad:
         raise measure.MeasureError(f"ngspice: {bad.group(0).strip()} (see {folder / (name + '.log')})")
     return log
+
+
+# A failed gmin stepping is ngspice's first try at an operating point; the run stands only if a
+# later stepping completed it (source stepping), before the next operating point begins.
+_STEPPING = re.compile(r"(?im)^.*(gmin stepping failed|stepping completed|Starting dynamic gmin stepping).*$")
+
+
+def unconverged(log):
+    """The first 'gmin stepping failed' that no later 'stepping completed' follows (a match), or None."""
+    pending = None
+    for m in _STEPPING.finditer(log):
+        text = m.group(1).lower()
+        if "failed" in text:
+            pending = pending or m
+        elif "completed" in text:
+            pending = None
+        elif pending:  # a new operating point began with the last one unconverged
+            return pending
+    return pending
 
 
 def printed(log, name):

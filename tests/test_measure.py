@@ -404,6 +404,35 @@ def test_two_tone_iip3_bad_inputs_raise():
         m.two_tone_iip3(good, (-36.0, -30.0), t0=100e-9, t1=295e-9)
 
 
+def _two_tone_filter(a_tone, k_low, k_high, a_ip3=1.778, seed=1):
+    """Output of a unity-gain in-band stage with two tones at 98 and 102 MHz of peak a_tone each,
+    IM3 at 94 and 106 MHz scaled by k_low and k_high from an intercept a_ip3 (peak volts, +5 dBV),
+    a fifth-order pair at 90 and 110 MHz and a DC level; 250 ns, not whole periods of the tones."""
+    im3 = a_tone ** 3 / a_ip3 ** 2
+    t = uneven_time(350e-9, 0.05e-9, seed)
+    w = 2 * np.pi * t
+    v = (0.3 + a_tone * (np.cos(w * 98e6) + np.cos(w * 102e6 + 1.0))
+         + im3 * (k_low * np.cos(w * 94e6 - 0.4) + k_high * np.cos(w * 106e6 + 0.9))
+         + 0.05 * im3 * (np.cos(w * 90e6) + np.cos(w * 110e6)))
+    return t, v
+
+
+@pytest.mark.parametrize("k_low, k_high, side, expect", [(1.0, 2.0, "upper", 5.0 - 3.01), (2.0, 1.0, "lower", 5.0 - 3.01),
+                                                         (1.0, 1.0, None, 5.0)])
+def test_two_tone_iip3_lsq_in_dbv(k_low, k_high, side, expect):
+    # The filter's bench: levels in dBV of EMF (-20 and -14 dBV a tone), a 250 ns least-squares
+    # window that holds no whole period of the 4 MHz spacing's lines; the worse side, in both orders.
+    levels = (-20.0, -14.0)
+    recs = [_two_tone_filter(10 ** (p / 20), k_low, k_high, seed=i) for i, p in enumerate(levels)]
+    r = m.two_tone_iip3(recs, levels, f_if=(98e6, 102e6), t0=100e-9, t1=350e-9, lsq=True)
+    assert r["iip3_dbm"] == pytest.approx(expect, abs=0.02)
+    if side:
+        assert r["side"] == side
+    assert r["upper"]["slope_im3"] == pytest.approx(3.0, abs=0.01)
+    with pytest.raises(MeasureError, match="whole"):  # the same window by DFT is refused
+        m.two_tone_iip3(recs, levels, f_if=(98e6, 102e6), t0=100e-9, t1=350e-9)
+
+
 # ---------------------------------------------------------------- duty cycling
 
 

@@ -107,3 +107,27 @@ def test_model_rows_say_so(tmp_path):
     bad.write_text("[[spec]\n")
     with pytest.raises(results.ResultsError):
         results.model_rows([bad])
+
+
+def test_named_table_and_prefix_sources(tmp_path):
+    # the chain's configuration: its own pair of markers beside the first table, which stays as
+    # it was; rows named rx_* take the chain's source, the others the run's
+    run = tmp_path / "run"
+    make_run(run, [{"name": "gmc_q", "status": "pass", "text": "3.0 (at least 2.4) at tt"},
+                   {"name": "rx_gain", "status": "pass", "text": "5.5 dB (at least 3) at tt"}],
+             [("gmc_q", "tt", "3.0", "", "c"), ("rx_gain", "tt", "5.5", "dB", "c")])
+    begin, end = results.markers("filter")
+    p = tmp_path / "README.md"
+    p.write_text(f"{results.BEGIN} -->\nfirst\n{results.END}\n{begin} -->\nstale-filter-line\n{end}\n")
+    results.main([f"{run}=schematic", "--run", "run B", "--readme", str(p), "--table", "filter",
+                  "--prefix-source", "rx_=extracted mixer, schematic filter"])
+    text = p.read_text()
+    assert "first" in text and "stale-filter-line" not in text
+    assert "| gmc_q | at least 2.4 |  | 3 |  |  |  | schematic | met |" in text
+    assert "| rx_gain | at least 3 | dB | 5.5 |  |  |  | extracted mixer, schematic filter | met |" in text
+    with pytest.raises(results.ResultsError):
+        results.main([f"{run}", "--run", "x", "--readme", str(p), "--table", "Bad Name"])
+    with pytest.raises(results.ResultsError):
+        results.main([f"{run}", "--run", "x", "--readme", str(p), "--prefix-source", "rx_"])
+    with pytest.raises(results.ResultsError):  # no such markers in the README
+        results.main([f"{run}", "--run", "x", "--readme", str(p), "--table", "other"])

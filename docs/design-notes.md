@@ -769,3 +769,98 @@ signoff/hoplin_layout.toml keeps signoff's own extraction for DRC, LVS and its d
 
     The drawn mixer's own conv runs (hoplin_layout, Magic's netlist) are now the fourth longest
     line, at 84 to 110 s a corner against 14 to 18 s on the reduced netlist.
+
+## The IF filter and the chain (architecture, Part 3; design review F1 to F5, N5 and N6)
+
+The filter hoplin_gmc (cells/hoplin_gmc.spice and its four leaf blocks) and the chain hoplin_rx
+(cells/hoplin_rx.spice) are judged in signoff/hoplin_rx.toml, on the drawn mixer's reduced
+extracted netlist and the filter's schematic with estimated wire loads. Figures in items 39 to 45
+come from `signoff sim signoff/hoplin_rx.toml BENCH --corner C` on the working tree of
+2026-12-26 (one thread a run), unless the item names a CI run; the blocks' first cuts and their
+development decks are described in each block's header.
+
+39. **The volt budget at ss_cold and the noise, before sizing** (design review F2). Development
+    runs of the bare pair (sg13_lv_nmos 60 um by 0.13 um a side, rppd Rs 0.5 um by 1 um, an ideal
+    250 uA tail, the drains held at vcm; 2026-12-26, outside the project): Gm = 2 x the short-circuit
+    output current per volt of differential input reads 0.86 mS at tt (vcm 0.70 V), 0.87 mS at
+    ss_cold (vcm 0.80 V) and 0.81 mS at ss_hot; the tail node sits at 0.166 V. So vcm = V(tail) +
+    I Rs + Vgs is 0.70 V at tt and 0.80 V at ss_cold, where it leaves the PMOS load 1.08 - 0.80 =
+    0.28 V: the plan's 0.25 V. The loads were then taken long (2 um) for their output conductance:
+    at 125 uA and 0.3 to 0.4 V of Vsd a 160 um by 2 um PMOS reads 10 to 16 uS at tt against 25 to
+    38 uS at 0.5 um (the same runs). Noise: at about 6.4/Gm a unit, eight unit-noise powers at f0
+    give 8 x 4 k T 6.4 / 0.86 mS, 31 nV/sqrt(Hz) at tt; the row is 35. The filter as built reads
+    32.9 nV/sqrt(Hz) at tt and 29.4 at ss_cold, but 36.5 at ss_hot and 35.2 at ff_hot (gmc_ac):
+    missed at the hot corners, listed. The plan's trade holds: the noise is paid in current (about
+    23 nV/sqrt(Hz) would need some 6 to 7 mW), and the filter takes 2.39 mW at tt (gmc_twotone).
+
+40. **A unit's output conductance set the gain** (design review F1). The first unit (pair at
+    L = 0.13 um, no cascode) read 70 uS at one output against Gm 0.78 mS (Gm/12): eight such
+    outputs beside gm_q would cost about 4 dB of gain (the unit's development runs). Fix: NMOS
+    cascodes over the pair. At L = 0.26 um they read 11.8 uS at tt (Gm/66) and the filter's gain
+    -1.26 dB with Q 2.72 (gmc_ac at tt, the first whole filter): 8 g_o/Gm = 0.114 costs 0.94 dB
+    and the input coupling 0.32 dB. With the cascodes at L = 0.5 um (100 um, the same W/L) the
+    unit reads 10.1 uS, Gm/78 (gmc_ac's unit figure at tt); the bench's figure g_o/Gm is the
+    row gmc_unit_go (at most a tenth), met at every corner.
+
+41. **Q and gain follow the units' excess phase** (gmc_ac at tt). The longer cascodes add lag at
+    their source node: Q rose to 3.38 and the gain to +0.59 dB. CL, the MIM across the two sources
+    that leads Gm, was retuned: 95 fF gave Q 3.38 and +0.59 dB, 130 fF Q 3.03 and -0.34 dB, 168 fF
+    Q 2.71 and -1.28 dB. The sensitivity is the plan's dQ/Q = 2 Q dphi: a tenth of a degree of
+    phase at f0 is about 1% of Q. 130 fF was kept. Then the input coupling: 2 pF onto 20 kohm cost
+    0.44 dB (Cac against gm_in's gate, and Rin against the source; a hand calculation at 100 MHz
+    with the gate's 75 fF), 4 pF onto 40 kohm 0.22 dB and 4 pF onto 20 kohm 0.28 dB; 20 kohm was
+    kept for the wake (item 46). At the four corners (after items 43, 44 and 46): Q 3.08, 2.61,
+    2.87 and 3.11 and gain -0.09, -1.33, -0.49 and -0.31 dB at tt, ss_cold, ss_hot and ff_hot.
+    The gain at ss_cold misses the row's -1 dB: there the loads keep about 0.35 V of Vsd, a
+    unit's g_o reads Gm/62, and the units' lag is smallest. Listed with its figure; not yet
+    re-tried.
+
+42. **The tails carry 216 uA, not 250.** The reference's diode finger sits at Vds = vbn (0.25 to
+    0.40 V) while the tails sit at 0.13 to 0.17 V, and the 0.5 um finger's current keeps rising
+    with Vds: a tail carries 0.78 (ss_cold) to 0.92 (ff_hot) of ten times the reference (the bias
+    block's development runs). Gm tends to 1/Rs, so it moves less: 0.78 mS at tt against 0.82 mS
+    at 247 uA (the unit's development runs). Not mended: a diode held at the tails' Vds (a
+    cascoded reference) is the fix, and it would give back some of the noise at the hot corners.
+
+43. **A latch in the cascode bias; the operating point at ss_cold.** The cascodes' gate first came
+    from inside each unit, a tenth of a load on vcmfb feeding a diode on an rppd. That closes a
+    loop of the wrong sign: vcmfb high turns the cascode bias off, the units stop, the node pair
+    rises and its CMFB drives vcmfb higher. At ss_cold ngspice found no operating point but by its
+    transient fallback (gmc_ac: "source stepping failed"), and with the first CMFB the fallback
+    once landed in the latched state (vcf2 at 0.96 V, gm_1 off, n2 0.1 V high; the CMFB's
+    development runs). Fix: vcg comes from hoplin_gmc_bias (a diode at the cascodes' density on
+    an rppd, fed from the reference's PMOS mirror) and no longer hangs on vcmfb; the units' port
+    list gained vcg. The operating point then converges at every corner.
+
+44. **The two common-mode loops rang in the filter** (gmc_cmfb). The CMFB designed on a lone node
+    pair with ideal vcm and tails read 51 to 76 degrees there, but in the filter 40 to 46 degrees
+    on n1 and about 28 to 34 on n2 at tt, with a bump in |T| near 3 to 7 MHz. Cause: the units
+    couple the two pairs' common modes: a unit's tail node follows its input common mode, and the
+    tail's conductance turns that into about 0.2 mS of common-mode current at its outputs; n1 to
+    n2 through gm_1 and back through gm_2 (three units, about 0.6 mS each way, both inverting) is
+    a positive loop, a right-half-plane pole near 10 MHz with both CMFBs open. Fix: a 0.5 pF MIM
+    across each sense pair's degeneration makes the CMFB a wideband common-mode load (about 1 mS a
+    node, above the 0.6 mS of coupling) from about 3 to 70 MHz, and a shorter mirror (20 um by
+    0.5 um) moves its node's pole past the new crossing. The loop bench breaks each loop at its
+    CMFB's output in a copy of the filter and reads Middlebrook's double injection, so the units'
+    gates stay on the CMFB (a first break at the sense inputs took the Miller capacitors off the
+    node and read nonsense). At tt: n1 87.6 and n2 64.1 degrees (the worse of codes 0 and 31),
+    unity gain 24.6 and 29.7 MHz. The common-mode tone row (F5): on the symmetric schematic a
+    common-mode EMF at f0 gives numerical zero at the differential output (about 1e-8 mV/V); over
+    24 mismatch samples at tt its part in phase with the differential response spreads with sigma
+    4.57 mV/V (3 sigma 13.7 mV/V, -37 dB; gmc_mm), so the no-mismatch row's limit is a tenth of
+    that, 1.3 mV/V, for the drawn filter's own asymmetry, and the mismatch row's own bound is the
+    project's 30 dB (31.6 mV/V). The output offset over the same samples: -7.9 to +7.1 mV at
+    3 sigma (row 25 mV).
+
+45. **The trim bank** (hoplin_gmc_trim; its development runs). Segment k is 2^k unit MIM cells a
+    side with a differential series NMOS switch (half the on-resistance's loss a side), its inner
+    nodes pulled to 0 V when on and lifted by a diode from the bit's inverse when off. Failures on
+    the way: a long PMOS pull-up hung its channel capacitance on the inner node (code 0's residual
+    170 fF, the weights no longer binary) and was a distributed RC line (about 2 uS of loss a
+    node); a resistive pull-up costs 1/R a node. Figures at tt: LSB 72 fF a side, monotonic at
+    every corner (DNL -0.02 to +0.07 LSB), 5.5 uS of loss a side at code 31 (9.4 uS at ss_hot,
+    budget 15). Open: an off segment's inner node rises to 1.59 V at ff_hot with its switch's
+    gate at 0 V, more than the 1.2 V devices' oxide is meant to hold at its peak; and at code 31
+    the bank's common-mode admittance is lossy (0.35 mS a side at 100 MHz), which the CMFB loops
+    see (item 44 reads them with it).
