@@ -12,8 +12,8 @@
 #                    (minutes; makes the netlists first)
 #   make layout-png  docs/layout.png from build/gds/hoplin.gds (layout/png.py)
 #   make crossings   each block's shortest bench at the five crossings, outside CI
-#   make results     the README's results table from the last sign-off run of both configurations
-#                    (docs/results.py; RUN names that run in the README)
+#   make results     the README's results tables from the last sign-off run of the three
+#                    configurations (docs/results.py; RUN names that run in the README)
 #   make datasheet   docs/datasheet.md and its plots from the last sign-off run (docs/datasheet.py)
 #   make records     the records too long for CI: P1dB and the two-tone sweep at four corners, 100
 #                    mismatch samples at ss_hot (records/; docs/records.md by make records-doc)
@@ -109,6 +109,8 @@ RUN ?= the last `make signoff`
 
 results:
 	$(PYTHON) docs/results.py --run "$(RUN)" build/signoff/hoplin=extracted build/signoff/hoplin_layout=extracted
+	$(PYTHON) docs/results.py --run "$(RUN)" --table filter --prefix-source "rx_=extracted mixer, schematic filter" \
+		build/signoff/hoplin_rx=schematic
 
 ci:
 	bash .ci/run

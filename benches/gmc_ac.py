@@ -158,13 +158,8 @@ def main(argv):
     spice.run_deck(env.folder, "gmc_unit", unit_deck(env), outputs=["gmc_unit_*.dat"])
     print(f"vos_mv = {spice.printed(log, 'vos_mv')!r}")
     print(f"out_cm_v = {spice.printed(log, 'out_cm_v')!r}")
-    for name, value in figures(env.folder, t).items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    gmc.show(figures(env.folder, t))
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except (measure.MeasureError, KeyError, OSError) as err:
-        print(f"gmc_ac: {type(err).__name__}: {err}", file=sys.stderr)
-        sys.exit(1)
+    gmc.command("gmc_ac", main, sys.argv)

@@ -97,25 +97,27 @@ def margin(folder, loop, code):
     return response.phase_margin(*loop_gain(folder, loop, code))
 
 
+def worst(margins):
+    """The worse of a loop's codes: {code: phase_margin result} -> (code, result), the least margin
+    (hoplin.measure.pick_worst)."""
+    code, _ = measure.pick_worst({c: m["pm_deg"] for c, m in margins.items()}, worst="min")
+    return code, margins[code]
+
+
 def main():
     env = gmc.Env(mismatch=False)
     for loop in LOOPS:
-        worst = None
+        margins = {}
         for code in CODES:
             spice.run_deck(env.folder, f"cmfb_{loop}_{code}", deck(env, loop, code),
                            outputs=[f"cmfb_{loop}_{code}_*.dat"])
-            m = margin(env.folder, loop, code)
-            print(f"pm_{loop}_code{code}_deg = {m['pm_deg']:.4f}")
-            if worst is None or m["pm_deg"] < worst["pm_deg"]:
-                worst = m
-        print(f"pm_{loop}_deg = {worst['pm_deg']:.4f}")
-        print(f"fu_{loop}_mhz = {worst['f_unity'] / 1e6:.4f}")
-        print(f"t_dc_{loop}_db = {worst['dc_gain_db']:.4f}")
+            margins[code] = margin(env.folder, loop, code)
+            print(f"pm_{loop}_code{code}_deg = {margins[code]['pm_deg']:.4f}")
+        _, m = worst(margins)
+        print(f"pm_{loop}_deg = {m['pm_deg']:.4f}")
+        print(f"fu_{loop}_mhz = {m['f_unity'] / 1e6:.4f}")
+        print(f"t_dc_{loop}_db = {m['dc_gain_db']:.4f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, netlist.NetlistError, KeyError, OSError) as err:
-        print(f"gmc_cmfb: {type(err).__name__}: {err}", file=sys.stderr)
-        sys.exit(1)
+    gmc.command("gmc_cmfb", main)

@@ -67,13 +67,8 @@ def main():
     t = gmc.trimmed(env)
     for emf, name in zip(EMF_TONE, ("gmc_tt_low", "gmc_tt_high")):
         spice.run_deck(env.folder, name, deck(env, t["code"], emf, name), outputs=[f"{name}.dat"])
-    for name, value in figures(env.folder, env.vdd).items():
-        print(f"{name} = {value:.6g}")
+    gmc.show(figures(env.folder, env.vdd))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, OSError) as err:
-        print(f"gmc_twotone: {type(err).__name__}: {err}", file=sys.stderr)
-        sys.exit(1)
+    gmc.command("gmc_twotone", main)

@@ -41,13 +41,8 @@ def main():
     deck = gmc.chain_deck(env, "conversion gain (benches/rx_conv.py)", t["code"],
                           gmc.rf_tones(EMF_RF, [1.9e9]), control)
     spice.run_deck(env.folder, "rx_conv", deck, outputs=["rx_conv.dat"])
-    for name, value in figures(env.folder).items():
-        print(f"{name} = {value:.6g}")
+    gmc.show(figures(env.folder))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, OSError) as err:
-        print(f"rx_conv: {type(err).__name__}: {err}", file=sys.stderr)
-        sys.exit(1)
+    gmc.command("rx_conv", main)

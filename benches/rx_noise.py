@@ -29,7 +29,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from hoplin import gmc, measure, netlist, response, spice, trim  # noqa: E402
+from hoplin import gmc, measure, response, spice, trim  # noqa: E402
 
 EMF_RF = 28.28e-3
 T0, T1 = 90e-9, 100e-9
@@ -99,13 +99,8 @@ def main():
     t = gmc.trimmed(env)
     spice.run_deck(env.folder, "rxn_chain", chain_deck(env, t["code"]), outputs=["rxn_*.dat"])
     spice.run_deck(env.folder, "rxn_filter", filter_deck(env, t), outputs=["rxn_f*.dat"])
-    for name, value in figures(env.folder, t["f0"]).items():
-        print(f"{name} = {value:.6g}")
+    gmc.show(figures(env.folder, t["f0"]))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, netlist.NetlistError, KeyError, OSError) as err:
-        print(f"rx_noise: {type(err).__name__}: {err}", file=sys.stderr)
-        sys.exit(1)
+    gmc.command("rx_noise", main)

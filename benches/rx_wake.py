@@ -6,8 +6,8 @@ chain at that code with three transients, the sources altered between them, each
 specification's definition as the mixer's own benches apply it:
 
   wake     PD high from t = 0 (a long sleep), falling at 60 ns with a 1 ns edge; RF 1.9 GHz at
-           -30 dBm and the LO run throughout; the run lasts 2.0 us after the edge (20 ps
-           ceiling, as the mixer's wake bench). hoplin.measure.wake_time on the filter's output:
+           -30 dBm and the LO run throughout; the run lasts 2.0 us after the edge (40 ps
+           ceiling; the step is set by the 1.9 GHz signals, not the ceiling). hoplin.measure.wake_time on the filter's output:
            per-IF-period amplitudes, final = mean of the last 0.5 us (spread under 0.2 dB),
            final gain >= 3 dB and the sleeping amplitude >= 20 dB below it, else the bench fails;
            the figure is the time from the edge until the amplitude stays within 1 dB of final.
@@ -19,6 +19,12 @@ specification's definition as the mixer's own benches apply it:
            mixer's IF (ifp/ifn inside the chain) and the filter's output, stay within 2% of
            final (the mean of the last 0.5 us, which must be settled); the later of the two.
            3.4 us, 2 ns ceiling.
+
+The deck runs at reltol 1e-3, not the configuration's 1e-4: the chain holds some 250 MOS against
+the mixer's 60, and at 1e-4 its wake run alone took over 17 CPU-minutes at tt; at 1e-3 it takes
+half the steps, and over the first 340 ns after the edge the per-period amplitudes read within
+2.3% (0.2 dB) of 1e-4's (hand runs at tt, design notes, item 46), inside the 1 dB that the wake
+figure is read against.
 
 It prints code, f0_trim_mhz, wake_us, final_gain_db, sleep_db, pd_ua, active_ma, startup_us.
 """
@@ -46,7 +52,7 @@ def deck(env, code):
     supply = f"VDD vdd 0 PWL(0 {vdd:.6g} 1 {vdd:.6g})\nVAUX aux 0 PWL(0 {vdd:.6g} 1 {vdd:.6g})"
     pd = f"VPD epd 0 PWL(0 {vdd:.6g} 60n {vdd:.6g} 61n 0)\nRPD epd pd 100"
     control = [
-        "save v(outp) v(outn)", "tran 5p 2060n 0 20p", "wrdata rx_wake.dat v(outp) v(outn)",
+        "save v(outp) v(outn)", "tran 5p 2060n 0 40p", "wrdata rx_wake.dat v(outp) v(outn)",
         "destroy all",
         "alter @ven[dc] = 0", f"alter @vpd[pwl] = [ 0 0 30n 0 31n {vdd:.6g} ]",
         "save i(vdd) v(pd)", "tran 10p 630n 0 20p", "wrdata rx_pd.dat i(vdd) v(pd)",
@@ -56,8 +62,10 @@ def deck(env, code):
         "save i(vdd) v(vdd) v(outp) v(outn) v(xdut.ifp) v(xdut.ifn)", "tran 1n 3.4u 0 2n",
         "wrdata rx_startup.dat i(vdd) v(vdd) v(outp) v(outn) v(xdut.ifp) v(xdut.ifn)",
     ]
+    # reltol 1e-3 in place of the configuration's 1e-4 (the later .option line wins): design notes,
+    # item 46.
     return gmc.chain_deck(env, "wake-up, power-down current and start-up (benches/rx_wake.py)", code,
-                          rf, control, pd=pd, supply=supply)
+                          rf, control, pd=pd, supply=supply).replace(".control\n", ".option reltol=1e-3\n.control\n", 1)
 
 
 def figures(folder, vdd):
@@ -88,13 +96,8 @@ def main():
     t = gmc.trimmed(env)
     spice.run_deck(env.folder, "rx_wake", deck(env, t["code"]),
                    outputs=["rx_wake.dat", "rx_pd.dat", "rx_startup.dat"])
-    for name, value in figures(env.folder, env.vdd).items():
-        print(f"{name} = {value:.6g}")
+    gmc.show(figures(env.folder, env.vdd))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError, OSError) as err:
-        print(f"rx_wake: {type(err).__name__}: {err}", file=sys.stderr)
-        sys.exit(1)
+    gmc.command("rx_wake", main)

@@ -9,24 +9,24 @@
 * current of the L = 0.5 um finger keeps rising with Vds, so a tail with its drain at 0.15 V
 * carries 0.78 (ss_cold) to 0.92 (ff_hot) of 250 uA.
 *
-* vcm: a 1/12 replica of one unit's half-circuit. MR is one 5 um finger of the pair, at 10 to
-* 14 uA against the pair's 10.4 uA a finger, diode-connected onto RR. RR is one rppd: Rs scaled by
-* 12 (7.8 kohm) plus the tail node's level at the replica's current. So vcm = Vgs(pair) + I Rs +
+* vcm: a replica of one unit's half-circuit at 1/3. MR is four 5 um fingers of the pair, at about
+* the pair's 10.4 uA a finger, diode-connected onto RR, one rppd: Rs scaled by 12 (7.8 kohm) plus
+* the tail node's level at a finger's current, at four times the width. So vcm = Vgs(pair) + I Rs +
 * V(tail node), and the pair's Vgs moves vcm over process and temperature as it moves the units'
 * inputs. ss_cold is the corner that sets the PMOS loads' headroom; there the units' tail node
-* sits 22 mV above the finger's vdss. At tt and ff_hot it sits 10 to 20 mV above vdss, and at
-* ss_hot 11 mV below, where the tail's current is 0.4% under its value at 0.15 V.
-* MR's current comes from a finger on vbn (MN1) through the PMOS mirror MPA/MPB (5:2).
-* vcm feeds only gates (the CMFBs' sense, and the input resistors' far end), so MR and RR are its
-* source resistance, about 22 kohm. With an input network of 2 x 20 kohm into 2 pF on it (the
-* first input coupling; it is now 40 kohm into 4 pF a side), vcm settled to 1% in 0.59 to 0.72 us
-* after a wake; vbn with 4 pF of tail gates settles in 69 to 82 ns.
-* vcg: MPC on the PMOS mirror into MDC on RB (see below), added after these runs (design notes,
-* item 43); its 12 uA or so add to the block's current below.
+* sits about 22 mV above the finger's vdss (the block's development runs, at 1/12).
+* MR's current comes from a finger on vbn (MN1) through the PMOS mirror MPA/MPB (5:8).
+* vcm feeds gates (the CMFBs' sense) and, through Rin, the input coupling: after a wake it must
+* charge both Cac. At 1/12 (one finger, 10 to 14 uA) the filter took about 0.9 us to come within
+* 1 dB of its final gain at tt; at 1/3 about 0.5 us (design notes, item 46).
+* vcg: MPC on the PMOS mirror into MDC on RB (below), added after the development runs (design
+* notes, item 43).
 *
-* Figures from the block's development runs at the four corners (tt, ss_cold, ss_hot, ff_hot),
-* before vcg was added. The unit's tail node is the implied one: a unit's pair with its drains at
-* vcm and its tail on vbn.
+* Figures from the block's development runs at the four corners (tt, ss_cold, ss_hot, ff_hot;
+* outside the project, not kept), before vcg was added and with vcm at 1/12 (the same current
+* density, so the same levels). The unit's tail node is the implied one: a unit's pair with its
+* drains at vcm and its tail on vbn. The block's current has grown since by about 35 uA (vcm at
+* 1/3) and 24 uA (vcg).
 *   vcm                          0.670  0.729  0.680  0.601 V
 *   tail node                    0.156  0.131  0.147  0.171 V   (finger's vdss 0.137 0.110 0.158 0.161)
 *   VDD - vcm                    0.530  0.351  0.400  0.719 V
@@ -50,7 +50,7 @@ XMNS ibiasf pdb vbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.3
 XMD vbn vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * vcm's current: one tail finger on vbn (MN1, 26 to 35 uA at its Vds of 0.45 to 0.8 V) into the
-* PMOS diode MPA, five 4 um by 1 um fingers. MPB, two of the same fingers, gives MR 10 to 14 uA.
+* PMOS diode MPA, five 4 um by 1 um fingers. MPB, eight of the same fingers, gives MR 40 to 56 uA.
 * L = 1 um and 5 uA a finger keep MPB in saturation at the 0.35 V of Vsd it has at ss_cold, the
 * same as the units' PMOS loads.
 XMN1 n1d vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -61,19 +61,21 @@ XMPB vcm pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=51.52u pd=
 * fingers: it drops about 50 mV when on (2 um dropped 0.14 V and took 2 uA off MR).
 XMNS2 pb pdb n1d vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* The replica: one 5 um finger of the pair (w=60u ng=12 in the unit), diode-connected, at about
-* the pair's density. RR (0.5 um by 34 um, about 18 kohm at tt) is 12 Rs (7.8 kohm) plus the tail
-* node's level at the replica's current. Its length sets the tail node: 30 um gave 0.119 V at
-* ss_cold (10 mV above vdss); 34 um gives 0.131 V. Each um adds about 6 mV at ss_cold.
+* The replica: four 5 um fingers of the pair (w=60u ng=12 in the unit), diode-connected, at about
+* the pair's density. RR (2 um by 34 um, a quarter of the 0.5 um by 34 um of one finger's replica,
+* about 18 kohm at tt) is 12 Rs plus the tail node's level at a finger's current, at four times
+* the width. Its length sets the tail node: at one finger, 30 um gave 0.119 V at ss_cold (10 mV
+* above vdss); 34 um gives 0.131 V. Each um adds about 6 mV at ss_cold.
 * A denser replica (1.25 um or 2.5 um wide, RR shortened to match) did not track vdss better over
 * temperature (0.118 to 0.133 V from ss_cold to ss_hot, against 0.119 to 0.132 V for 5 um).
 XMR vcm vcm sr vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.1p ad=3.8p ps=31.36u pd=21.52u
 XRR sr vss vss rppd w=2u l=34u
 
-* vcg, the units' cascode gates: MPC (two more of MPB's fingers on pb, 10 to 14 uA) into MDC, a
-* tenth of a cascode at its density (10 um by 0.5 um against the cascodes' 100 um, 1.2 uA/um
-* against 1.1), on RB (0.5 um by 80 um, about 41 kohm): the pair's drains sit about RB's drop, near
-* 0.45 V at tt, under the cascodes. It replaced a bias inside each unit that hung on vcmfb (design
+* vcg, the units' cascode gates: MPC (four of MPB's fingers on pb, 20 to 28 uA) into MDC, a fifth
+* of a cascode at its density (20 um by 0.5 um against the cascodes' 100 um, about 1.2 uA/um
+* against 1.1), on RB (1 um by 80 um, about 20 kohm): the pair's drains sit about RB's drop, near
+* 0.45 V at tt, under the cascodes. Twice the first branch's current, so that vcg's 13 pF of gates
+* settle sooner after a wake (design notes, item 46). It replaced a bias inside each unit that hung on vcmfb (design
 * notes, item 43). vcg carries the gates of sixteen cascodes, about 13 pF: that is its decoupling.
 XMPC vcg pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.4p ad=3.04p ps=28.52u pd=17.52u
 XMDC vcg vcg xb vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=31.36u pd=21.52u

@@ -11,15 +11,15 @@
 *
 * Why the loop is shaped as it is. The two node pairs' common modes are coupled through the units:
 * a unit's input common mode moves its tail node, and the tail's output conductance turns that into
-* about 0.2 mS of common-mode current at the unit's outputs (one unit at tt, outputs held: the
-* development deck /tmp/hD/unit_cm.sp). n1 -> n2 through gm_1 and n2 -> n1 through gm_2 (0.6 mS
+* about 0.2 mS of common-mode current at the unit's outputs (one unit at tt, outputs held: a
+* development deck, not kept). n1 -> n2 through gm_1 and n2 -> n1 through gm_2 (0.6 mS
 * each way, three units) is positive feedback: with both CMFBs open the common-mode plant has a
 * right-half-plane pole near 10 MHz, and each CMFB sees the other loop closed around it. A CMFB
 * that is an integrator there (an inductive common-mode admittance) rings with that coupling. The
 * first design (Miller CC only, degeneration alone, mirror 80 um by 2 um) read 40/46/28/33 degrees
 * (n1 code 0, n1 code 31, n2 code 0, n2 code 31) at tt and -2.5/19/-1.6/13 at ss_hot in the
 * project's bench gmc_cmfb, with a 10 to 20 dB bump in |T| at 3 to 7 MHz; with the other pair's
-* common mode clamped (an ideal AC-only 1 S clamp, diagnosis only: /tmp/hD/m_clamp.py) it read 66
+* common mode clamped (an ideal AC-only 1 S clamp in a development deck, diagnosis only) it read 66
 * to 88 degrees at tt, and an ideal vcm gained only 3 to 5 degrees.
 * The cure is a wide band where the CMFB is a conductance, not an integrator. CD across each
 * degeneration resistor passes s*CD of the pair's input into vcmfb: between 1/(R CD) (3.4 MHz) and
@@ -32,21 +32,12 @@
 * so each CC is 0.75 pF of the node's capacitance to ground, counted by the trim bank's fixed part.
 * CD sits between sources and adds nothing measurable to the nodes (gmc_ac below).
 *
-* Figures, in the filter (cells/hoplin_gmc.spice as of 26 Dec 08:06, with the units' L = 0.5 um
-* cascodes). Phase margin from the project's bench gmc_cmfb (signoff runs build/signoff/hD_cmfb_*;
-* ss_cold from the same decks in /tmp/hD/runs/fin_ss_cold, since the bench stops there: the filter's
-* operating point needs ngspice's transient op at ss_cold, also with an ideal behavioural CMFB in
-* place of this one (/tmp/hD/opideal.py), so it is not this block's):
-*                               tt      ss_cold  ss_hot   ff_hot
-*   PM n1 code 0 / 31 (deg)     88.9/94.3  92.5/100.5  80.9/92.3  83.7/87.0
-*   PM n2 code 0 / 31 (deg)     66.0/80.3  69.1/85.5   59.3/76.2  62.0/73.7
-*   unity gain n1 / n2 (MHz)    21.8/27.3  25.0/30.6   20.1/23.4  19.5/24.7   (code 0)
-*   T at 10 kHz n1 / n2 (dB)    47.3/60.3  46.9/56.6   43.7/57.1  46.9/62.4
-*   node CM - vcm (mV), n1/n2   +2.6/+2.7  +2.7/+2.7   +2.5/+2.5  +2.3/+2.4   (op, /tmp/hD/opcm.py)
-* gmc_ac at tt (signoff run build/signoff/hD_ac_tt): code 12, f0 99.24 MHz, Q 3.07, gain -0.26 dB;
-* the first design on the same units read 99.39 MHz, 3.03, -0.34 dB (/tmp/hD/runs/b_gmc_ac_c0_tt).
-* Current from vdd 102 uA at tt (four tail fingers; /tmp/hD/cmI.sp, ap and an at vcm); sleep: vcmfb
-* at vdd, about 10 nA besides the bench's 25 uA into the pulled-down vbn (the first design's too).
+* Figures: the project's loop bench gmc_cmfb (Middlebrook's double injection at this block's output
+* in the whole filter, codes 0 and 31) at every corner in the sign-off run that the README names;
+* there, after the cascode bias moved to hoplin_gmc_bias (design notes, item 43), n1 reads 87.6 and
+* n2 64.1 degrees at tt (the worse code; signoff sim on the working tree, 2026-12-26). Current from
+* vdd about 102 uA at tt; sleep: vcmfb at vdd, leakage only. Figures of this block's development
+* decks (outside the project, not kept) are not quoted here.
 * Junctions by the kit's finger rule: end diffusion wf*0.34u, shared wf*0.38u; even ng: the source
 * holds both ends.
 

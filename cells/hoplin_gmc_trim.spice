@@ -22,7 +22,8 @@
 *      capacitance on xk (170 fF of residual at code 0 in a first try).
 *  MDk stays off in the off state (its terminals at xk and VDD, gate 0): no leakage path to vss.
 *
-* Figures (hand runs at the four corners; 100 MHz, a side, ap/an driven antiphase):
+* Figures (development runs at the four corners, outside the project and not kept; 100 MHz, a
+* side, ap/an driven antiphase):
 *                          tt      ss_cold  ss_hot   ff_hot
 *  step (code 31-0)/31     72.0    79.1     79.2     64.8   fF (cap_typ, wcs, wcs, bcs)
 *  code 0 residual         69.4    73.0     71.8     66.4   fF

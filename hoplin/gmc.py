@@ -11,6 +11,7 @@ them (their own lines, not their includes).
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 from hoplin import measure, netlist, trim
@@ -134,3 +135,19 @@ def chain_deck(env, title, code, rf, control, **bench):
             + chain_bench(env.vdd, code, rf, **bench)
             + ".control\n" + "\n".join(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
                                        + control) + "\n.endc\n.end\n")
+
+
+def show(figures):
+    """Print each figure as signoff reads it, `name = value`."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def command(name, main, *args):
+    """Run a command bench's main; any failure prints its reason and exits non-zero, so that
+    signoff voids the run."""
+    try:
+        main(*args)
+    except (measure.MeasureError, netlist.NetlistError, KeyError, OSError) as err:
+        print(f"{name}: {type(err).__name__}: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -485,7 +485,8 @@ def iip3_from_two_levels(p_in_dbm, p_fund_dbm, p_im3_dbm, tol_fund=0.1, tol_im3=
             "slope_fund": slope_fund, "slope_im3": slope_im3}
 
 
-def two_tone_iip3(records, p_in_dbm, f_if=(95e6, 105e6), t0=100e-9, t1=300e-9, tol_im3=0.3, lsq=False):
+def two_tone_iip3(records, p_in_dbm, f_if=(95e6, 105e6), t0=100e-9, t1=300e-9, tol_im3=0.3, lsq=False,
+                  extra=()):
     """Two-tone IIP3 of a down-converter from IF records at two input levels, dBm.
 
     records: ((t, v) at the lower level, (t, v) at the higher), v the differential IF voltage;
@@ -498,7 +499,9 @@ def two_tone_iip3(records, p_in_dbm, f_if=(95e6, 105e6), t0=100e-9, t1=300e-9, t
 
     With lsq=True the lines come from one least-squares fit (tones_lsq) over [t0, t1] of the two
     tones, both third-order and both fifth-order products (3 f1 - 2 f2, 3 f2 - 2 f1) and the
-    record's mean, so the window need not hold whole periods. The input levels may be in any dB
+    record's mean, so the window need not hold whole periods; `extra` lists further lines that the
+    record holds (an LO feedthrough, the RF tones), fitted so that they do not leak into the
+    others and then dropped. The input levels may be in any dB
     unit (dBm of available power, dBV of EMF): the IIP3 comes out in the same unit.
 
     Returns {'iip3_dbm': the worst of both sides at both levels, 'side': 'low' or 'high' (the
@@ -519,7 +522,7 @@ def two_tone_iip3(records, p_in_dbm, f_if=(95e6, 105e6), t0=100e-9, t1=300e-9, t
             fifth = [3 * f1 - 2 * f2, 3 * f2 - 2 * f1]
             if fifth[0] <= 0:
                 raise MeasureError("two-tone: the lower fifth-order product falls at or below DC")
-            amp = tones_lsq(t, v, list(freqs.values()) + fifth, t0, t1)
+            amp = tones_lsq(t, v, list(freqs.values()) + fifth + list(extra), t0, t1)
             line = dict(zip(freqs, amp))
         else:
             line = {k: _tone(t, v, f, t0, t1) for k, f in freqs.items()}

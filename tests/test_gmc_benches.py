@@ -47,3 +47,29 @@ def test_broken_copy_moves_only_the_cmfb_output():
     original = (ROOT / "cells" / "hoplin_gmc.spice").read_text()
     units = [l for l in lines if l.endswith("hoplin_gmc_unit")]
     assert len(units) == 8 and all(l in original for l in units)
+
+
+def test_cmfb_worse_code_in_both_orders():
+    a = {"pm_deg": 50.0, "f_unity": 1e7, "dc_gain_db": 40.0}
+    b = {"pm_deg": 70.0, "f_unity": 2e7, "dc_gain_db": 41.0}
+    assert gmc_cmfb.worst({0: a, 31: b}) == (0, a)
+    assert gmc_cmfb.worst({0: b, 31: a}) == (31, a)
+    with pytest.raises(MeasureError):
+        gmc_cmfb.worst({0: {"pm_deg": float("nan")}, 31: b})
+
+
+def test_env_needs_signoff(monkeypatch):
+    from hoplin import gmc
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(MeasureError, match="not run by signoff"):
+        gmc.Env()
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/tmp/h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/tmp/c")
+    monkeypatch.setenv("SIGNOFF_VDD", "12")
+    with pytest.raises(MeasureError, match="not a supply"):
+        gmc.Env()
+    monkeypatch.setenv("SIGNOFF_VDD", "one")
+    with pytest.raises(MeasureError, match="not a number"):
+        gmc.Env()

@@ -433,6 +433,18 @@ def test_two_tone_iip3_lsq_in_dbv(k_low, k_high, side, expect):
         m.two_tone_iip3(recs, levels, f_if=(98e6, 102e6), t0=100e-9, t1=350e-9)
 
 
+def test_two_tone_iip3_lsq_extra_lines_are_fitted_and_dropped():
+    # a strong line far above the IF (an LO feedthrough at 1.8 GHz, 100 times the tones) over a
+    # window of no whole period: listed as extra it leaves the intercept as without it
+    levels = (-20.0, -14.0)
+    recs = []
+    for i, p in enumerate(levels):
+        t, v = _two_tone_filter(10 ** (p / 20), 1.0, 1.0, seed=i)
+        recs.append((t, v + 10.0 * np.cos(2 * np.pi * 1.8e9 * t + 0.3)))
+    r = m.two_tone_iip3(recs, levels, f_if=(98e6, 102e6), t0=100e-9, t1=350e-9, lsq=True, extra=(1.8e9,))
+    assert r["iip3_dbm"] == pytest.approx(5.0, abs=0.02)
+
+
 # ---------------------------------------------------------------- duty cycling
 
 

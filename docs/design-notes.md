@@ -864,3 +864,55 @@ development decks are described in each block's header.
     gate at 0 V, more than the 1.2 V devices' oxide is meant to hold at its peak; and at code 31
     the bank's common-mode admittance is lossy (0.35 mS a side at 100 MHz), which the CMFB loops
     see (item 44 reads them with it).
+
+46. **The filter woke in about 1 us, and the chain's wake deck cost too much.** After a long sleep
+    every filter node starts near 0 V. A development deck of the filter alone (its bench, a
+    100 MHz tone of 0.1 V, PD falling at 60 ns; 2026-12-26, outside the project) read the output
+    within 1 dB of final only after about 0.9 us at tt: vcm, a 1/12 replica fed with about 12 uA,
+    had to charge the input coupling (then 2 x 4 pF through 40 kohm) and the CMFBs' gates, and
+    gm_in's gates follow vcm with Rin Cac. Fix: the vcm replica at 1/3 (four pair fingers, RR a
+    quarter, about 48 uA: 35 uA more), vcg's branch doubled (about 24 uA), Rin 20 kohm (Rin Cac
+    80 ns). The same deck then reads about 0.49 us at tt, 0.43 us at ss_cold, 0.55 us at ss_hot
+    and 0.67 us at ff_hot (from the edge; untrimmed code 12), the rest of it the two common-mode
+    loops' large-signal settling from 0 V. The chain's wake deck (benches/rx_wake.py: wake,
+    power-down current and start-up in one deck) holds about 250 MOS against the mixer's 60, and
+    its 1.9 GHz signals set the step: at the configuration's reltol of 1e-4 its wake run alone
+    took over 17 CPU-minutes at tt and was stopped. Hand runs of its first 400 ns at tt: 148 s at
+    1e-4, 62 s at 1e-3, the per-period amplitudes over 60 to 400 ns within 2.3% (0.2 dB) of each
+    other; the deck runs at 1e-3, inside the 1 dB that the wake is read against.
+
+47. **The filter's IIP3, and so the chain's, misses by some 12 and 8 dB** (design review F4).
+    The filter alone reads -7.6 dBV at tt (gmc_twotone; -5.9 dBV with the first, shorter
+    cascodes and Q 2.7) against the row's +5 dBV. At f0 every node swings about as the input
+    (|v2| = |v1| = |vin| for gm_1 = omega0 C), and the third-order currents of gm_in, gm_q and the
+    six units of gm_1 and gm_2 all land in band, so the filter's intercept lies about 7.5 to 9 dB
+    under its unit's (a behavioural model of the filter in the unit's development runs: 7.5 dB);
+    the unit reads about 0 dBV (its development runs, 50 mV a tone). The unit would need about
+    +12.5 dBV: heavier degeneration at the same current costs Gm and noise, and a development run
+    of a unit with twice the tail fingers, a 120 um pair and Rs near 960 ohm read +11 dBV at
+    0.72 mS, with vcm at 0.86 V (no headroom at ss_cold), 15.9 nV/sqrt(Hz) and twice the current.
+    Not re-tried in the project: the filter's linearity is paid in power and headroom, which the
+    plan's 3 mW and 1.08 V do not leave; this is the first recorded attempt. The chain: at -36 and
+    -30 dBm a tone the IM3 first rose 3.33 to 3.61 dB per dB (a 10 ps ceiling, 70 to 220 ns, and
+    at 5 ps over 100 to 250 ns at -42 and -36 dBm alike); with the lines fitted over 100 to 250 ns
+    beside the LO feedthrough and the RF tones it reads 3.16 and 3.17 and the chain's IIP3
+    -12.32 dBm at tt (rx_twotone), against -4 dBm. The cascade with the mixer's own two-tone at
+    the chain's tones (the mixer alone, its IF loaded by the filter's 80 fF a side, the chain's
+    tones at -36 and -30 dBm, one fit over 100 to 300 ns at a 5 ps ceiling; development runs):
+    -1.18, -1.44, -1.98 and -1.49 dBm at tt, ss_cold, ss_hot and ff_hot, about 1.3 dB under its
+    two-tone at 10 MHz spacing (the twotone bench), as the plan expected. The cascade,
+    1/A^2 = 1/A_mixer^2 + G^2/A_filter^2 (EMF amplitudes, coherent IM3, G the mixer's gain into
+    the filter: rx_conv's if_gain_db), against the chain's own two-tone; the filter's and the
+    chain's figures and G from the sign-off run of hoplin_rx on the working tree of 2026-12-26:
+
+    | corner | mixer at the chain's tones, dBm | filter, dBV | G, dB | cascade, dBm | chain measured, dBm |
+    |---|---|---|---|---|---|
+    | tt | -1.18 | -7.52 | 5.62 | -12.50 | -12.32 |
+    | ss_cold | -1.44 | -6.03 | 6.70 | -12.14 | -12.14 |
+    | ss_hot | -1.98 | -6.58 | 5.34 | -11.46 | -11.24 |
+    | ff_hot | -1.49 | -9.23 | 4.44 | -13.02 | -11.65 |
+
+    The filter sets the chain's intercept at every corner; at ff_hot the chain reads 1.4 dB above
+    the coherent sum (the two IM3s partly cancel there). The mixer's line measured at its IF nets
+    inside the chain rose only 1.6 dB per dB (something at those nets that does not scale as IM3,
+    not found); its figure is not used.
