@@ -27,7 +27,9 @@ noise_nv, unit_gm_ms, unit_go_us, unit_go_ratio. Every figure is from the filter
 schematic, with estimated wire loads).
 
     python3 benches/gmc_ac.py              nominal (bench gmc_ac); refuses mismatch models
-    python3 benches/gmc_ac.py --mismatch   one mismatch sample (bench gmc_mm)
+    python3 benches/gmc_ac.py --mismatch   one mismatch sample (bench gmc_mm): the trim search, the
+                                           operating point and the two runs at f0 (code,
+                                           f0_trim_mhz, vos_mv, out_cm_v, cm_dm_mvv, cm_dm_re_mvv)
 """
 
 import cmath
@@ -44,28 +46,26 @@ UNITS = 5  # units on the harness's output pair
 F_IF = 100e6
 
 
-def deck(env, t):
-    """The small-signal deck at the trimmed code t['code']; noise and cm at the trimmed f0."""
+def deck(env, t, mismatch=False):
+    """The small-signal deck at the trimmed code t['code']; noise and cm at the trimmed f0. A
+    mismatch sample runs only what its rows read: the operating point and the two runs at f0."""
     f0 = t["f0"]
+    at_f0 = f"ac lin 1 {f0:.9g} {f0:.9g}"
     control = [
         "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         "op",
         "let vos_mv = (v(outp) - v(outn)) * 1e3",
         "let out_cm_v = (v(outp) + v(outn)) / 2",
         "print vos_mv out_cm_v",
-        "ac dec 200 10meg 3g",
-        "wrdata gmc_dm.dat v(outp) v(outn)",
-        "ac lin 1 100meg 100meg",
-        "wrdata gmc_in.dat v(ep) v(inp)",
-        f"ac lin 1 {f0:.9g} {f0:.9g}",
-        "wrdata gmc_dm0.dat v(outp) v(outn)",
-        f"noise v(outp,outn) ve lin 1 {f0:.9g} {f0:.9g}",
-        "wrdata gmc_noise.dat inoise_spectrum onoise_spectrum",
-        "alter @een[gain]=1",
-        "alter @ve[acmag]=1",
-        f"ac lin 1 {f0:.9g} {f0:.9g}",
-        "wrdata gmc_cm.dat v(outp) v(outn)",
     ]
+    if not mismatch:
+        control += ["ac dec 200 10meg 3g", "wrdata gmc_dm.dat v(outp) v(outn)",
+                    "ac lin 1 100meg 100meg", "wrdata gmc_in.dat v(ep) v(inp)"]
+    control += [at_f0, "wrdata gmc_dm0.dat v(outp) v(outn)"]
+    if not mismatch:
+        control += [f"noise v(outp,outn) ve lin 1 {f0:.9g} {f0:.9g}",
+                    "wrdata gmc_noise.dat inoise_spectrum onoise_spectrum"]
+    control += ["alter @een[gain]=1", "alter @ve[acmag]=1", at_f0, "wrdata gmc_cm.dat v(outp) v(outn)"]
     return ("* Hoplin IF filter, small-signal bench (benches/gmc_ac.py) at the trimmed code\n"
             f".include {env.header}\n" + trim.filter_lines(env.cells) + trim.bench(env.vdd, t["code"])
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
@@ -114,8 +114,17 @@ def point(folder, name, columns, freq):
     return [complex(d[c][0]) for c in columns]
 
 
+def cm_figures(folder, t):
+    """The common-mode tone's figures at the trimmed f0, and the differential response there."""
+    p0, n0 = point(folder, "gmc_dm0.dat", ["v(outp)", "v(outn)"], t["f0"])
+    pc, nc = point(folder, "gmc_cm.dat", ["v(outp)", "v(outn)"], t["f0"])
+    dm, cm = p0 - n0, pc - nc  # cm per volt of common-mode EMF (each input 1 V)
+    return dm, {"cm_dm_mvv": abs(cm) * 1e3,
+                "cm_dm_re_mvv": (cm * cmath.exp(-1j * cmath.phase(dm))).real * 1e3}
+
+
 def figures(folder, t):
-    """Every figure of the run from its tables (t: the trim search's result)."""
+    """Every figure of the nominal run from its tables (t: the trim search's result)."""
     folder = Path(folder)
     out = {"f0_untrimmed_mhz": t["f0_untrimmed"] / 1e6, "spare_low": t["spare_low"],
            "spare_high": t["spare_high"]}
@@ -130,11 +139,8 @@ def figures(folder, t):
     if not (y.imag > 0 and y.real > 0):
         raise measure.MeasureError(f"gmc_ac: input admittance {y:.4g} S is not a lossy capacitance")
     out.update(cin_ff=y.imag / (2 * math.pi * F_IF) * 1e15, rin_kohm=1 / y.real / 1e3)
-    p0, n0 = point(folder, "gmc_dm0.dat", ["v(outp)", "v(outn)"], t["f0"])
-    pc, nc = point(folder, "gmc_cm.dat", ["v(outp)", "v(outn)"], t["f0"])
-    dm, cm = p0 - n0, pc - nc  # cm per volt of common-mode EMF (each input 1 V)
-    out["cm_dm_mvv"] = abs(cm) * 1e3
-    out["cm_dm_re_mvv"] = (cm * cmath.exp(-1j * cmath.phase(dm))).real * 1e3
+    dm, cm = cm_figures(folder, t)
+    out.update(cm)
     noise = measure.read_table(folder / "gmc_noise.dat", need=["frequency", "onoise_spectrum"])
     if noise["onoise_spectrum"].size != 1:
         raise measure.MeasureError("gmc_noise.dat: expected one point")
@@ -153,11 +159,14 @@ def main(argv):
         raise SystemExit(f"usage: {argv[0]} [--mismatch]")
     env = gmc.Env(mismatch=mismatch)
     t = gmc.trimmed(env)
-    log = spice.run_deck(env.folder, "gmc_ac", deck(env, t),
+    log = spice.run_deck(env.folder, "gmc_ac", deck(env, t, mismatch),
                          outputs=["gmc_dm.dat", "gmc_in.dat", "gmc_dm0.dat", "gmc_noise.dat", "gmc_cm.dat"])
-    spice.run_deck(env.folder, "gmc_unit", unit_deck(env), outputs=["gmc_unit_*.dat"])
     print(f"vos_mv = {spice.printed(log, 'vos_mv')!r}")
     print(f"out_cm_v = {spice.printed(log, 'out_cm_v')!r}")
+    if mismatch:
+        gmc.show(cm_figures(env.folder, t)[1])
+        return
+    spice.run_deck(env.folder, "gmc_unit", unit_deck(env), outputs=["gmc_unit_*.dat"])
     gmc.show(figures(env.folder, t))
 
 

@@ -14,9 +14,9 @@ It runs the filter's trim search first itself (hoplin/trim.py), then two decks a
           through 1 mohm from a noiseless copy of vlb), the RF source resistors noiseless: .ac at
           1.9 GHz gives the held gain at the mixer's IF nets ifp/ifn inside the chain, a test
           current there the IF output impedance at 1.9 GHz and 100 MHz, .noise at 1.9 GHz F_held
-          (the source's 4 k 290 K 100 ohm added here); then the holds open and a 100 ns
-          transient (RF -30 dBm, the conv bench's stimulus) gives the conversion gain G at ifp/ifn
-          over 90 to 100 ns. F_mixer = F_held (A_eff / G)^2 / 2, A_eff the held gain carried to
+          (the source's 4 k 290 K 100 ohm added here); then the holds open and a 70 ns
+          transient (RF -30 dBm, the conv bench's stimulus and window) gives the conversion gain G
+          at ifp/ifn over 60 to 70 ns, where the mixer has settled (design notes, item 35). F_mixer = F_held (A_eff / G)^2 / 2, A_eff the held gain carried to
           100 MHz by the impedance ratio (hoplin.measure.nf_dsb).
   filter  the filter alone on the trim bench (270 ohm a side, noiseless): .noise and .ac at its
           trimmed f0 give v_filter, referred to its input EMF.
@@ -32,7 +32,7 @@ sys.path.insert(0, str(ROOT))
 from hoplin import gmc, measure, response, spice, trim  # noqa: E402
 
 EMF_RF = 28.28e-3
-T0, T1 = 90e-9, 100e-9
+T0, T1 = 60e-9, 70e-9
 SOURCE_V2 = 4 * measure.K_B * measure.T_REF * 100.0  # the 100 ohm source at 290 K, V^2/Hz
 
 
@@ -53,7 +53,7 @@ def chain_deck(env, code):
         "alter @iz[acmag] = 0", "alter @vrf[acmag] = 0.5",
         "noise v(xdut.ifp,xdut.ifn) vrf lin 1 1.9e9 1.9e9", "wrdata rxn_nrf.dat inoise_spectrum onoise_spectrum",
         "alter rholdp = 1e12", "alter rholdn = 1e12",
-        "save v(xdut.ifp) v(xdut.ifn)", "tran 5p 100n 0 10p", "wrdata rxn_conv.dat v(xdut.ifp) v(xdut.ifn)",
+        "save v(xdut.ifp) v(xdut.ifn)", "tran 5p 70n 0 10p", "wrdata rxn_conv.dat v(xdut.ifp) v(xdut.ifn)",
     ]
     return gmc.chain_deck(env, "noise with the quad held (benches/rx_noise.py)", code, rf + "\n" + hold, control)
 

@@ -209,12 +209,14 @@ item 33).
 ## Use
 
     make mixer       # draws the mixer, then conv and noise at typical on the extracted netlist
+    make filter      # the IF filter alone at typical: trim search, f0, Q, gain, rejection, noise
+    make rx          # the chain at typical on the extracted mixer: its conversion gain
     make test        # the tests (the test command that CI calls)
     make gds         # build/gds/hoplin.gds from layout/hoplin.py
     make extracted   # Magic's netlist (signoff extract) and the reduced one that the benches run
                      # (layout/reduce.py, build/reduced/hoplin.spice)
-    make signoff     # the whole sign-off of both configurations, one after the other (about 20 minutes)
-    make results     # this README's results table from the last sign-off run
+    make signoff     # the whole sign-off of the three configurations, one after the other
+    make results     # this README's results tables from the last sign-off run
     make datasheet   # docs/datasheet.md and its plots from the last sign-off run (matplotlib:
                      # docs/requirements.txt)
     make layout-png  # docs/layout.png
@@ -227,9 +229,11 @@ for the tests), KLayout's Python module for the layout, and **signoff**, the pro
 command, which draws nothing itself: it extracts the drawn mixer, runs every bench at each corner
 and judges it against the specification's limits (`signoff/hoplin.toml` includes the locked
 `signoff/hoplin.limits.toml`; `signoff/hoplin_layout.toml` includes
-`signoff/hoplin_layout.limits.toml`). Only a run whose last line is SIGNOFF PASS is signed off.
-Today `signoff/hoplin_layout.toml` ends SIGNOFF PASS (DRC, LVS, extraction and the drawn gain)
-and `signoff/hoplin.toml` ends SIGNOFF OPEN: everything that fails stands in `signoff/pending`.
+`signoff/hoplin_layout.limits.toml`; `signoff/hoplin_rx.toml`, the chain's, holds the project's
+own rows for the filter and the chain). Only a run whose last line is SIGNOFF PASS is signed off.
+Today `signoff/hoplin_layout.toml` ends SIGNOFF PASS (DRC, LVS, extraction and the drawn gain),
+and `signoff/hoplin.toml` and `signoff/hoplin_rx.toml` end SIGNOFF OPEN: everything that fails
+stands in `signoff/pending`.
 
 `.ci/run` took 17.2 minutes on 8 cores and 85.6 CPU-minutes (user plus system, `/usr/bin/time`
 over the whole run, nothing else running) on a clean clone with an empty HOME (the CI run named
