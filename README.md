@@ -75,7 +75,7 @@ Rows with 3-sigma figures are mean +/- 3 sigma of 24 fixed-seed mismatch samples
 give the least and greatest sample. `hoplin_layout` rows are the drawn mixer's own configuration
 (DRC, LVS and the extracted gain).
 
-<!-- results table: made by docs/results.py from the CI run of 2026-12-26 (.ci/run on a clean clone of commit cdc460c, empty HOME, 17.2 minutes on 8 cores) -->
+<!-- results table: made by docs/results.py from the CI run of 2026-12-26 (.ci/run on a clean clone of commit 5896cb1, empty HOME, 24.9 minutes on 8 cores) -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | state |
 |---|---|---|---|---|---|---|---|---|
 | mixes_tt | at least 3 | dB | 5.163 |  |  |  | extracted | met |
@@ -179,8 +179,48 @@ blocks. Rows named gmc_* are the filter alone, on its schematic; rows named rx_*
 the drawn mixer's extracted netlist with the filter's schematic behind it. The planted fault
 tests/faults/gm_q_two_units.patch (gm_q drawn as two units) must fail gmc_gain at every corner.
 
-<!-- filter results table: made by docs/results.py -->
+<!-- filter results table: made by docs/results.py from the CI run of 2026-12-26 (.ci/run on a clean clone of commit 5896cb1, empty HOME, 24.9 minutes on 8 cores) -->
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | state |
+|---|---|---|---|---|---|---|---|---|
+| gmc_f0 | at least 98, at most 102 | MHz | 100 | 99.41 | 100.1 | 100.3 | schematic | met |
+| gmc_trim_spare_low | at least 2 | codes | 12 | 9 | 5 | 14 | schematic | met |
+| gmc_trim_spare_high | at least 2 | codes | 19 | 22 | 26 | 17 | schematic | met |
+| gmc_q | at least 2.4, at most 3.6 |  | 3.076 | 2.612 | 2.874 | 3.114 | schematic | met |
+| gmc_gain | at least -1, at most 1 | dB | -0.09222 | -1.331 | -0.4927 | -0.3101 | schematic | missed: pending |
+| gmc_rej_50m | at least 11 | dB | 13.5 | 12.09 | 12.97 | 13.64 | schematic | met |
+| gmc_rej_200m | at least 11 | dB | 13.42 | 12.11 | 12.81 | 13.5 | schematic | met |
+| gmc_rej_1g8 | at least 30 | dB | 33.23 | 30.7 | 32.53 | 34.01 | schematic | met |
+| gmc_noise | at most 35 | nV/sqrt(Hz) | 33.09 | 29.55 | 36.66 | 35.42 | schematic | missed: pending |
+| gmc_unit_go | at most 0.1 |  | 0.01288 | 0.01623 | 0.01691 | 0.02381 | schematic | met |
+| gmc_input_c | at most 1000 | fF | 77.31 | 76.97 | 77.47 | 80.36 | schematic | met |
+| gmc_iip3 | at least 5 | dBV | -7.521 | -6.027 | -6.576 | -9.231 | schematic | missed: pending |
+| gmc_im3_slope | at least 2.7, at most 3.3 | dB/dB | 3.049 | 3.036 | 3.039 | 2.922 | schematic | met |
+| gmc_cmfb_pm_n1 | at least 45 | deg | 88.79 | 92.23 | 80.49 | 85.47 | schematic | met |
+| gmc_cmfb_pm_n2 | at least 45 | deg | 65.01 | 68.19 | 58.16 | 62.65 | schematic | met |
+| gmc_offset | at least -25, at most 25 | mV | -7.897 to 7.056 (3 sigma) |  |  |  | schematic | met |
+| gmc_cm_dm | at most 1.3 | mV/V | 0 | 3.36e-08 | 2.62e-08 | 1.64e-08 | schematic | met |
+| gmc_cm_dm_mismatch | at least -31.6, at most 31.6 | mV/V | -14.03 to 13.1 (3 sigma) |  |  |  | schematic | met |
+| gmc_power | at most 3 | mW | 2.455 |  |  |  | schematic | met |
+| rx_gain | at least 3 | dB | 5.457 | 5.231 | 4.756 | 3.915 | extracted mixer, schematic filter | met |
+| rx_gain_tt | at least 3 | dB | 5.457 |  |  |  | extracted mixer, schematic filter | met |
+| rx_iip3 | at least -4 | dBm | -12.32 | -12.14 | -11.24 | -11.65 | extracted mixer, schematic filter | missed: pending |
+| rx_im3_slope_lower | at least 2.7, at most 3.3 | dB/dB | 3.158 | 3.084 | 3.127 | 3.238 | extracted mixer, schematic filter | met |
+| rx_im3_slope_upper | at least 2.7, at most 3.3 | dB/dB | 3.166 | 3.136 | 3.146 | 3.126 | extracted mixer, schematic filter | met |
+| rx_nf | at most 22.5 | dB | 20.1 | 18.13 | 21.25 | 21.81 | extracted mixer, schematic filter | met |
+| rx_wake | at most 1 | us | 0.53 | 0.45 | 0.58 | 0.7 | extracted mixer, schematic filter | met |
+| rx_pd_current | at most 5 | uA | 0.2631 | 0.5012 | 0.6384 | 4.125 | extracted mixer, schematic filter | met |
+| rx_startup | at most 2 | us | 0.2868 | 0.4276 | 0.2745 | 0.3201 | extracted mixer, schematic filter | met |
 <!-- end of filter results table -->
+
+At typical the filter does its job: f0 100.0 MHz after trim (code 12 of 31; 92.9 MHz untrimmed),
+Q 3.08, midband gain -0.09 dB, 13.4 to 13.5 dB of rejection an octave away and 33.2 dB at 1.8 GHz,
+33.1 nV/sqrt(Hz), 2.45 mW; behind the drawn mixer the chain converts 1.9 GHz to the filtered
+100 MHz with 5.46 dB of gain and 20.1 dB of DSB NF (an estimate, as the mixer's), wakes in 0.53 us
+and sleeps at 0.26 uA. Missed and listed: the filter's in-band IIP3 (-6.0 to -9.2 dBV against
++5 dBV), and with it the chain's (-11.2 to -12.3 dBm against -4 dBm; the cascade at four corners
+is in the design notes, item 47); the filter's gain at ss_cold (-1.33 dB) and its noise at ss_hot
+and ff_hot (36.7 and 35.4 nV/sqrt(Hz)). The filter's common-mode tone row reads numerical zero on
+its symmetric schematic; it waits for the drawn filter's own asymmetry (design review F5).
 
 ## The model
 
@@ -235,24 +275,24 @@ Today `signoff/hoplin_layout.toml` ends SIGNOFF PASS (DRC, LVS, extraction and t
 and `signoff/hoplin.toml` and `signoff/hoplin_rx.toml` end SIGNOFF OPEN: everything that fails
 stands in `signoff/pending`.
 
-`.ci/run` took 17.2 minutes on 8 cores and 85.6 CPU-minutes (user plus system, `/usr/bin/time`
+`.ci/run` took 24.9 minutes on 8 cores and 175.3 CPU-minutes (user plus system, `/usr/bin/time`
 over the whole run, nothing else running) on a clean clone with an empty HOME (the CI run named
-above): the sign-off's spec part 522 s and its planted faults 495 s (each rebuilds its own reduced
-netlist with `make extracted` and is caught at every corner), beside the drawn mixer's run. That
-is within the plan's budget (30 minutes on 8 cores; 150 CPU-minutes for the two mixer
-configurations); a 2-core machine would need about 85.6 / 2 = 43 minutes. The longest runs are the
-model bench (261 to 271 s a corner, and 233 to 249 s again for the planted model fault) and the
-wake bench (229 to 288 s a corner: 2 us after the PD edge, as the specification defines it). Magic
-writes one MOS instance a finger, 404 against 64 in the schematic, and ngspice's time follows that
-count; the reduced netlist has 60. The two-tone runs at a 5 ps time-step ceiling on it (the twotone
-bench, the model bench's fit and comparison runs, the records): at 15 ps it read 0.78 dB low, at
-5 ps it reads as Magic's netlist (design notes, item 36). Every figure of the results table is
+above), the three configurations side by side: within the plan's budget of 30 minutes on 8 cores
+and 180 CPU-minutes for the whole of CI; a 2-core machine would need about 88 minutes. The chain's
+configuration takes about 84 of them, the mixer's two about 92; every planted fault rebuilds its
+own reduced netlist with `make extracted` and is caught at every corner. The longest runs are the
+chain's wake deck (725 to 933 s a corner under that load: 2 us after the PD edge, as the
+specification defines it, of some 250 MOS at the 1.9 GHz signals' step), the chain's two-tone, and
+the mixer's model and wake benches (design notes, item 49, with the bench table). Magic writes one
+MOS instance a finger, 404 against 64 in the schematic, and ngspice's time follows that count; the
+reduced netlist has 60. The two-tone runs at a 5 ps time-step ceiling on it (the twotone bench,
+the model bench's fit and comparison runs, the records): at 15 ps it read 0.78 dB low, at 5 ps it
+reads as Magic's netlist (design notes, item 36). Every figure of the mixer's results table is
 within 0.01 dB (or its unit's equal) of the CI run on df7d3da on Magic's netlist, except the
 two-tone (0.011 to 0.015 dBm lower: that run's 15 ps ceiling) and the mismatch rows (wider: one draw
 of the kit's width and length errors an instance; bias_i0_mismatch, met at tt on Magic's netlist,
-misses there now and stays pending): design notes, item 38, with the bench-time table. The run cuts
-before it (item 35) had brought CI from 60 to 80 minutes to 80.8 minutes and 474.9 CPU-minutes on a
-loaded machine.
+misses there now and stays pending): design notes, item 38. The run cuts before it (item 35) had
+brought CI from 60 to 80 minutes to 80.8 minutes and 474.9 CPU-minutes on a loaded machine.
 
 ## What is not done
 

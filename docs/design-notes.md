@@ -903,7 +903,8 @@ development decks are described in each block's header.
     two-tone at 10 MHz spacing (the twotone bench), as the plan expected. The cascade,
     1/A^2 = 1/A_mixer^2 + G^2/A_filter^2 (EMF amplitudes, coherent IM3, G the mixer's gain into
     the filter: rx_conv's if_gain_db), against the chain's own two-tone; the filter's and the
-    chain's figures and G from the sign-off run of hoplin_rx on the working tree of 2026-12-26:
+    chain's figures and G from the sign-off run of hoplin_rx on the working tree of 2026-12-26
+    (the CI run on 5896cb1 reads the same figures):
 
     | corner | mixer at the chain's tones, dBm | filter, dBV | G, dB | cascade, dBm | chain measured, dBm |
     |---|---|---|---|---|---|
@@ -916,3 +917,63 @@ development decks are described in each block's header.
     the coherent sum (the two IM3s partly cancel there). The mixer's line measured at its IF nets
     inside the chain rose only 1.6 dB per dB (something at those nets that does not scale as IM3,
     not found); its figure is not used.
+
+48. **The first CI run with the chain failed, and took 180.6 CPU-minutes** (.ci/run on a clean
+    clone of 8853aac, empty HOME, 2026-12-26, 8 cores, nothing else running: 25.7 minutes of
+    wall, user 10745 s and system 88 s). The filter's planted fault was aimed at the gain row, and
+    signoff refused it: "spec:gmc_gain fails without the fault too, so it can catch nothing" (the
+    row is pending at ss_cold). Fix: the fault is caught by the Q row, which holds at every corner
+    without it (a hand run of the patched copy at tt: Q 1.55 against 3.08, gain -6.26 dB, the
+    output's common mode 0.677 V as on the filter itself). The time: the plan's budget is 180
+    CPU-minutes for the whole of CI; the chain's configuration took about 87 of them (its share,
+    9037 of 18814 s, of the runs' summed walls, applied to the run's CPU time; docs/run_times.py
+    on the run's folders, walls under a load of three configurations side by side: rx_wake 747 to 930 s a corner, rx_twotone 592 to 639 s, the 24
+    mismatch samples 23 to 59 s each, gmc_twotone, rx_conv and rx_noise 131 to 164 s). Cuts, each
+    keeping its figure: a mismatch sample runs only the operating point and the two .ac points at
+    f0 that its rows read (no wide sweep, no noise, no unit run), and the chain's noise bench reads
+    the mixer's gain over the conv bench's 60 to 70 ns in place of 90 to 100 ns.
+
+49. **CI with the three configurations** (.ci/run on a clean clone of 5896cb1, empty HOME,
+    2026-12-26, 8 cores, nothing else running): green, 24.9 minutes of wall (1494 s) and 175.3
+    CPU-minutes (user 10434 s, system 82 s): within the plan's 30 minutes and 180 CPU-minutes
+    (design review N6), 2 to 3% under the second. hoplin ends SIGNOFF OPEN, hoplin_layout SIGNOFF
+    PASS, hoplin_rx SIGNOFF OPEN (only its four listed rows fail); the four planted faults are
+    caught at every corner (gm_q_two_units: Q 1.42 to 1.59 against 2.4). Under three configurations
+    side by side every bench's wall runs about twice its time alone (the mixer's model bench 535 to
+    563 s a corner against 261 to 271 s in the CI run on cdc460c), so the runs' summed walls
+    (18178 s) exceed the CPU time; the chain's benches take 48% of that sum, about 84 CPU-minutes.
+    A 2-core machine would need about 175.3 / 2 = 88 minutes, inside CI's 120. Bench table
+    (docs/run_times.py on the run's folders):
+
+    | stage and bench | runs | wall a run, s (least to most) | sum of walls, s |
+    |---|---|---|---|
+    | hoplin_rx:spec/rx_wake | 4 | 725 to 933 | 3388 |
+    | hoplin_rx:spec/rx_twotone | 4 | 578 to 630 | 2422 |
+    | hoplin:spec/model | 4 | 535 to 563 | 2174 |
+    | hoplin:spec/wake | 4 | 431 to 588 | 2116 |
+    | hoplin:spec/offset | 48 | 21 to 29 | 1198 |
+    | hoplin:faults/rf_sources_tied/run/spec/model | 4 | 221 to 252 | 942 |
+    | hoplin_rx:spec/gmc_mm | 24 | 23 to 53 | 875 |
+    | hoplin:spec/twotone | 4 | 200 to 209 | 825 |
+    | hoplin_layout:spec/conv | 4 | 153 to 183 | 646 |
+    | hoplin_rx:spec/gmc_twotone | 4 | 133 to 162 | 605 |
+    | hoplin_rx:spec/rx_conv | 4 | 138 to 166 | 595 |
+    | hoplin_rx:spec/rx_noise | 4 | 114 to 131 | 492 |
+    | hoplin:spec/pd | 4 | 93 to 112 | 425 |
+    | hoplin:spec/conv_mm | 24 | 9 to 14 | 282 |
+    | hoplin:faults/ibias_path_closed_in_pd/run/spec/pd | 4 | 48 to 63 | 225 |
+    | hoplin:spec/duty | 4 | 43 to 59 | 210 |
+    | hoplin_rx:spec/gmc_ac | 4 | 38 to 55 | 186 |
+    | hoplin:spec/noise | 4 | 31 to 36 | 135 |
+    | hoplin:spec/conv | 4 | 29 to 31 | 119 |
+    | hoplin:spec/bias | 4 | 26 to 30 | 111 |
+    | hoplin_rx:spec/gmc_cmfb | 4 | 15 to 17 | 65 |
+    | hoplin_rx:faults/gm_q_two_units/run/spec/gmc_ac | 4 | 15 to 17 | 65 |
+    | hoplin:spec/offset0 | 4 | 7 to 9 | 33 |
+    | hoplin:faults/lo_feed_under_rf_gate/run/spec/offset0 | 4 | 7 to 9 | 31 |
+    | hoplin:spec/startup | 4 | 3 to 4 | 15 |
+    | all | 184 | | 18178 |
+
+    The mixer's figures in this run equal those of the CI run on cdc460c (the README's table is
+    unchanged but for its run). The chain's wake deck is now the longest line: its wake run alone
+    is 2 us of some 250 MOS at the 1.9 GHz signals' step.

@@ -52,12 +52,12 @@ Figures name their run:
 | N2 | The device probes refuse m | hoplin/netlist.py reads an MOS instance with m as m fingers (fingers ng x m, width w x m) in a subcircuit that an extraction wrote, and refuses m elsewhere (cells/ included); tests/test_netlist.py: one 6 um finger as 40 copies and as one instance with m = 40 on ngspice read equal ids, vdss and output noise, and the refusals | done: bias, offset, noise_shares and the model bench read the reduced netlist (bias at tt: I0 2.0573 mA, M1's margin 0.1907 V, as on Magic's netlist); design notes, item 37 (the probes first refused a bench's file of cells) |
 | N3 | `signoff extract` returns the named netlist, and a fault's copy holds a stale one | `make extracted`: Magic's netlist through signoff/hoplin_layout.toml, which names none, then layout/reduce.py, which refuses a netlist that Magic did not write and checks its own output (non-MOS lines verbatim and in order, m equal to the finger count, junction areas and perimeters a net equal to Magic's); only signoff/hoplin.toml names the reduced netlist; every [[fault]] builds with `make extracted`; tests/test_reduce.py (garbled and foreign inputs, tampered outputs) | done: .ci/run on a clean clone green (CI run on cdc460c); each fault's build log shows its own extraction and reduction, and each is caught at every corner: lo_feed_under_rf_gate +5.03 to +6.00 mV (offset_systematic), ibias_path_closed_in_pd 48.3 to 50.7 uA (pd_current), rf_sources_tied -7.46 to -5.30 dBm (iip3) |
 | N4 | The records and make targets would simulate a missing or stale netlist, and the mismatch record moves | mixer, signoff, crossings, records, p1db, twotone-sweep and mm-record depend on `extracted`; `make records` on the reduced netlist, its report with the finger-by-finger record beside it (records/report.py --beside records/finger_record.csv) | done: docs/records.md (runs of 2026-12-26): P1dB -9.58, -10.43, -10.49 and -8.43 dBm at tt, ss_cold, ss_hot and ff_hot against -9.53, -10.43, -10.47 and -8.41 on Magic's netlist (both at a 10 ps ceiling; the 0.05 dB at tt was not studied further); the sweep's IIP3 as before to 0.01 dB; 100 samples at ss_hot: gain mean 4.856 dB on both, IIP3 at mean - 3 sigma -1.22 dBm against -1.09 (one draw an instance, design notes, item 38); the README's record line restated |
-| F1 | A resistive load on the filter's output node sets its gain and Q | the filter's load is 1 pF a side and no resistor (trim bench, gmc_ac); rows gmc_gain and gmc_q at every corner; the bench figure g_o/Gm of a unit with its CMFB (row gmc_unit_go, at most a tenth) | partly done: g_o/Gm 0.013 to 0.024 (tt to ff_hot); Q 3.08, 2.61, 2.87, 3.11 and gain -0.09, -1.33, -0.49, -0.31 dB at tt, ss_cold, ss_hot, ff_hot (the sign-off run of hoplin_rx on the working tree of 2026-12-26); the gain misses at ss_cold (pending), where eight units' output conductance beside gm_q costs about 1 dB (design notes, items 40 and 41) |
-| F2 | Noise, headroom and power did not close | the ss_cold volt budget in the design notes before sizing (item 39); rows gmc_noise and rx_nf at every corner, gmc_power at tt | partly done: the budget (vcm 0.80 V at ss_cold, 0.28 V for the loads) came first; noise 33.1, 29.5, 36.7, 35.4 nV/sqrt(Hz) (missed at ss_hot and ff_hot, pending), chain NF 20.1 to 21.8 dB (met), filter 2.45 mW at tt (met) (the sign-off run of hoplin_rx on the working tree of 2026-12-26) |
-| F3 | The time budget was unreachable and its wake lever broke the specification | the chain's wake, PD current and start-up in one deck a corner (benches/rx_wake.py, the specification's 2 us after the edge); the CI time in each closing note | done for the wake deck: wake 0.45 to 0.70 us, PD 0.26 to 4.13 uA (ff_hot), start-up 0.27 to 0.43 us (the sign-off run of hoplin_rx on the working tree of 2026-12-26); the deck runs at reltol 1e-3 (design notes, item 46); CI time: see N6 |
+| F1 | A resistive load on the filter's output node sets its gain and Q | the filter's load is 1 pF a side and no resistor (trim bench, gmc_ac); rows gmc_gain and gmc_q at every corner; the bench figure g_o/Gm of a unit with its CMFB (row gmc_unit_go, at most a tenth) | partly done: g_o/Gm 0.013 to 0.024 (tt to ff_hot); Q 3.08, 2.61, 2.87, 3.11 and gain -0.09, -1.33, -0.49, -0.31 dB at tt, ss_cold, ss_hot, ff_hot (the CI run on 5896cb1); the gain misses at ss_cold (pending), where eight units' output conductance beside gm_q costs about 1 dB (design notes, items 40 and 41) |
+| F2 | Noise, headroom and power did not close | the ss_cold volt budget in the design notes before sizing (item 39); rows gmc_noise and rx_nf at every corner, gmc_power at tt | partly done: the budget (vcm 0.80 V at ss_cold, 0.28 V for the loads) came first; noise 33.1, 29.5, 36.7, 35.4 nV/sqrt(Hz) (missed at ss_hot and ff_hot, pending), chain NF 20.1 to 21.8 dB (met), filter 2.45 mW at tt (met) (the CI run on 5896cb1) |
+| F3 | The time budget was unreachable and its wake lever broke the specification | the chain's wake, PD current and start-up in one deck a corner (benches/rx_wake.py, the specification's 2 us after the edge); the CI time in each closing note | done for the wake deck: wake 0.45 to 0.70 us, PD 0.26 to 4.13 uA (ff_hot), start-up 0.27 to 0.43 us (the CI run on 5896cb1); the deck runs at reltol 1e-3 (design notes, item 46); CI time: see N6 |
 | F4 | The chain's IIP3 binds at ss_cold, not ss_hot | row gmc_iip3 (+5 dBV) at every corner; the cascade table at four corners in the design notes (item 47) with the mixer's two-tone at the chain's tones beside the chain's own rows rx_iip3 | open: the table is written (the filter sets the chain's intercept at every corner); the filter reads -6.0 to -9.2 dBV and the chain -11.2 to -12.3 dBm, both missed (pending, first recorded attempt) |
-| F5 | The drawn filter's layout fault would be trimmed out | rows gmc_cm_dm (a common-mode tone at f0 to the differential output, no mismatch, at most a tenth of its mismatch figure) and gmc_cm_dm_mismatch (24 samples at tt) | partly done: both rows run; the symmetric schematic reads numerical zero (below 4e-8 mV/V), the 24 samples -14.0 to +13.1 mV/V at 3 sigma (the sign-off run of hoplin_rx on the working tree of 2026-12-26); the layout fault waits for the drawn filter (pending: hoplin_gmc_drawn) |
-| N5 | The chain's gain row on the mixer's schematic would pass a chain under 3 dB | row rx_gain at every corner in signoff/hoplin_rx.toml, which lists the drawn mixer by its reduced extracted netlist | done: 5.46, 5.23, 4.76 and 3.91 dB at tt, ss_cold, ss_hot and ff_hot on the extracted mixer (the sign-off run of hoplin_rx on the working tree of 2026-12-26) |
-| N6 | The time budget could not close once the chain lands | the CI time in each closing note and the README; the mixer's configurations within 150 CPU-minutes, the whole of CI within 30 minutes and 180 CPU-minutes once the chain lands | partly done: the mixer's configurations alone took 17.2 minutes and 85.6 CPU-minutes (CI run on cdc460c), leaving about 94 CPU-minutes of the 180 for the filter and the chain, which are not built yet |
+| F5 | The drawn filter's layout fault would be trimmed out | rows gmc_cm_dm (a common-mode tone at f0 to the differential output, no mismatch, at most a tenth of its mismatch figure) and gmc_cm_dm_mismatch (24 samples at tt) | partly done: both rows run; the symmetric schematic reads numerical zero (below 4e-8 mV/V), the 24 samples -14.0 to +13.1 mV/V at 3 sigma (the CI run on 5896cb1); the layout fault waits for the drawn filter (pending: hoplin_gmc_drawn) |
+| N5 | The chain's gain row on the mixer's schematic would pass a chain under 3 dB | row rx_gain at every corner in signoff/hoplin_rx.toml, which lists the drawn mixer by its reduced extracted netlist | done: 5.46, 5.23, 4.76 and 3.91 dB at tt, ss_cold, ss_hot and ff_hot on the extracted mixer (the CI run on 5896cb1) |
+| N6 | The time budget could not close once the chain lands | the CI time in each closing note and the README; the mixer's configurations within 150 CPU-minutes, the whole of CI within 30 minutes and 180 CPU-minutes once the chain lands | done: .ci/run with the three configurations side by side took 24.9 minutes and 175.3 CPU-minutes (user 10434 s, system 82 s; the CI run on 5896cb1, 8 cores, nothing else running), the mixer's two configurations about 92 CPU-minutes and the chain's about 84 (their shares of the runs' summed walls); the first run with the chain (8853aac) took 180.6 CPU-minutes and was cut (design notes, items 48 and 49). 2-core estimate: about 88 minutes |
 
 Hoplin has no logic, so the specification's planted fault "in any logic" has nothing to act on.
