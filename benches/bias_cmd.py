@@ -29,7 +29,6 @@ stimulus exactly, so one LO-only transient a sample serves both.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -104,8 +103,7 @@ def deck(flat, dut_lines, header):
 
 def check_header(header, mismatch):
     """The corner header must ask for the kit's mismatch models exactly when the row wants them."""
-    text = Path(header).read_text()
-    has = bool(re.search(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+mos_\w+_mismatch\s*$", text))
+    has = spice.mismatch_models(header)
     if mismatch and not has:
         raise measure.MeasureError(f"{header}: no mismatch models: the offset bench runs one mismatch sample a run "
                                    "(its row needs samples)")

@@ -106,18 +106,10 @@ def unit_deck(env):
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def point(folder, name, columns, freq):
-    """The complex values of a one-point .ac table at freq, in the order of columns."""
-    d = measure.read_table(Path(folder) / name, need=["frequency", *columns])
-    if d["frequency"].size != 1 or abs(d["frequency"][0] / freq - 1) > 1e-6:
-        raise measure.MeasureError(f"{name}: expected one point at {freq:g} Hz")
-    return [complex(d[c][0]) for c in columns]
-
-
 def cm_figures(folder, t):
     """The common-mode tone's figures at the trimmed f0, and the differential response there."""
-    p0, n0 = point(folder, "gmc_dm0.dat", ["v(outp)", "v(outn)"], t["f0"])
-    pc, nc = point(folder, "gmc_cm.dat", ["v(outp)", "v(outn)"], t["f0"])
+    p0, n0 = gmc.point(folder, "gmc_dm0.dat", ["v(outp)", "v(outn)"], t["f0"])
+    pc, nc = gmc.point(folder, "gmc_cm.dat", ["v(outp)", "v(outn)"], t["f0"])
     dm, cm = p0 - n0, pc - nc  # cm per volt of common-mode EMF (each input 1 V)
     return dm, {"cm_dm_mvv": abs(cm) * 1e3,
                 "cm_dm_re_mvv": (cm * cmath.exp(-1j * cmath.phase(dm))).real * 1e3}
@@ -134,7 +126,7 @@ def figures(folder, t):
     out.update(f0_mhz=bp["f0"] / 1e6, q=bp["q"], gain_db=bp["gain_db"])
     for name, f_at in (("rej_50m_db", 50e6), ("rej_200m_db", 200e6), ("rej_1g8_db", 1.8e9)):
         out[name] = response.rejection_db(f, h, f_at, bp["gain_db"])
-    ep, inp = point(folder, "gmc_in.dat", ["v(ep)", "v(inp)"], F_IF)
+    ep, inp = gmc.point(folder, "gmc_in.dat", ["v(ep)", "v(inp)"], F_IF)
     y = (ep - inp) / R_SOURCE / inp  # the input's admittance a side
     if not (y.imag > 0 and y.real > 0):
         raise measure.MeasureError(f"gmc_ac: input admittance {y:.4g} S is not a lossy capacitance")
@@ -145,8 +137,8 @@ def figures(folder, t):
     if noise["onoise_spectrum"].size != 1:
         raise measure.MeasureError("gmc_noise.dat: expected one point")
     out["noise_nv"] = response.input_noise(float(noise["onoise_spectrum"][0]) ** 2, abs(dm)) * 1e9
-    a_p, a_n = point(folder, "gmc_unit_a.dat", ["v(op)", "v(on)"], 1e4)
-    z_p, z_n = point(folder, "gmc_unit_z.dat", ["v(op)", "v(on)"], 1e4)
+    a_p, a_n = gmc.point(folder, "gmc_unit_a.dat", ["v(op)", "v(on)"], 1e4)
+    z_p, z_n = gmc.point(folder, "gmc_unit_z.dat", ["v(op)", "v(on)"], 1e4)
     a = abs(a_p - a_n)  # differential gain per volt of differential input: one unit's Gm / g_o
     g_o = 1 / abs(z_p) / UNITS  # per side and unit: 1 A into op (and out of on) over v(op)
     out.update(unit_go_ratio=1 / a, unit_go_us=g_o * 1e6, unit_gm_ms=a * g_o * 1e3)

@@ -68,26 +68,19 @@ def filter_deck(env, t):
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def one(folder, name, column, freq):
-    """The single value of a one-point .ac or .noise table at freq."""
-    d = measure.read_table(Path(folder) / name, need=["frequency", column])
-    if d[column].size != 1 or abs(d["frequency"][0] / freq - 1) > 1e-6:
-        raise measure.MeasureError(f"{name}: expected one point at {freq:g} Hz")
-    return d[column][0]
-
-
 def figures(folder, f0):
-    a_rf = abs(one(folder, "rxn_arf.dat", "mag(a_rf)", 1.9e9))
-    z_rf = abs(one(folder, "rxn_zrf.dat", "mag(z_rf)", 1.9e9))
-    z_if = abs(one(folder, "rxn_zif.dat", "mag(z_if)", 100e6))
+    a_rf = abs(gmc.point(folder, "rxn_arf.dat", ["mag(a_rf)"], 1.9e9)[0])
+    z_rf = abs(gmc.point(folder, "rxn_zrf.dat", ["mag(z_rf)"], 1.9e9)[0])
+    z_if = abs(gmc.point(folder, "rxn_zif.dat", ["mag(z_if)"], 100e6)[0])
     # inoise is referred to VRF, half the differential EMF: the EMF's density is 2 x inoise.
-    s_rf = (2 * abs(one(folder, "rxn_nrf.dat", "inoise_spectrum", 1.9e9))) ** 2 + SOURCE_V2
+    s_rf = (2 * abs(gmc.point(folder, "rxn_nrf.dat", ["inoise_spectrum"], 1.9e9)[0])) ** 2 + SOURCE_V2
     d = measure.read_table(Path(folder) / "rxn_conv.dat", need=["time", "v(xdut.ifp)", "v(xdut.ifn)"])
     gc = 10 ** (measure.conversion_gain_db(d["time"], d["v(xdut.ifp)"] - d["v(xdut.ifn)"], EMF_RF,
                                            measure.F_IF, T0, T1) / 20)
     f_mixer = measure.nf_dsb(measure.f_held(s_rf), measure.a_eff(a_rf, z_if, z_rf), gc)
-    h = one(folder, "rxn_fac.dat", "v(outp)", f0) - one(folder, "rxn_fac.dat", "v(outn)", f0)
-    onoise = abs(one(folder, "rxn_fnoise.dat", "onoise_spectrum", f0))
+    out_p, out_n = gmc.point(folder, "rxn_fac.dat", ["v(outp)", "v(outn)"], f0)
+    h = out_p - out_n
+    onoise = abs(gmc.point(folder, "rxn_fnoise.dat", ["onoise_spectrum"], f0)[0])
     v_f = response.input_noise(onoise ** 2, h)
     nf_mixer = float(measure.db10(f_mixer))
     return {"nf_db": response.chain_nf_db(nf_mixer, v_f, gc), "mixer_nf_db": nf_mixer,

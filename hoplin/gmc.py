@@ -10,11 +10,10 @@ them (their own lines, not their includes).
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
-from hoplin import measure, netlist, trim
+from hoplin import measure, netlist, spice, trim
 
 ROOT = trim.ROOT
 
@@ -42,8 +41,7 @@ class Env:
 
 def check_header(header, mismatch):
     """The corner header must ask for the kit's mismatch models exactly when the row wants them."""
-    text = Path(header).read_text()
-    has = bool(re.search(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+mos_\w+_mismatch\s*$", text))
+    has = spice.mismatch_models(header)
     if mismatch and not has:
         raise measure.MeasureError(f"{header}: no mismatch models, but this run is a mismatch sample")
     if not mismatch and has:
@@ -64,13 +62,20 @@ def mixer_node(cells, name, instance="xdut.xmix"):
     return blocks.flat("hoplin", instance).node(name)
 
 
-def trimmed(env, label=True):
-    """Run the trim search in the bench's folder; print the code's figures when `label`."""
+def trimmed(env):
+    """Run the trim search in the bench's folder and print the code's figures."""
     t = trim.search(env.folder, env.header, env.cells, env.vdd)
-    if label:
-        print(f"code = {t['code']}")
-        print(f"f0_trim_mhz = {t['f0'] / 1e6:.4f}")
+    print(f"code = {t['code']}")
+    print(f"f0_trim_mhz = {t['f0'] / 1e6:.4f}")
     return t
+
+
+def point(folder, name, columns, freq):
+    """The complex values of a one-point .ac or .noise table at freq, in the order of columns."""
+    d = measure.read_table(Path(folder) / name, need=["frequency", *columns])
+    if d["frequency"].size != 1 or abs(d["frequency"][0] / freq - 1) > 1e-6:
+        raise measure.MeasureError(f"{name}: expected one point at {freq:g} Hz")
+    return [complex(d[c][0]) for c in columns]
 
 
 def emf_dbv(emf_peak):
@@ -123,10 +128,9 @@ def rf_tones(emf_tone, freqs):
 
 
 def chain_bench(vdd, code, rf, pd="VPD pd 0 0", supply=None, lo_emf=EMF_LO):
-    levels = {f"t{k}": f"{b * vdd:.6g}" for k, b in enumerate(trim.bits(code))}
     supply = supply or "VDD vdd 0 {vdd}\nVAUX aux 0 {vdd}"
     return CHAIN_BENCH.format(root=ROOT, rf=rf, pd=pd, supply=supply, lo_half=lo_emf / 2,
-                              lo_neg=-lo_emf / 2, **levels)
+                              lo_neg=-lo_emf / 2, **trim.levels(vdd, code))
 
 
 def chain_deck(env, title, code, rf, control, **bench):

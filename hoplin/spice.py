@@ -56,6 +56,12 @@ def unconverged(log):
     return pending
 
 
+def mismatch_models(header):
+    """Whether a corner header loads the kit's MOS mismatch models (signoff's header of a sample)."""
+    text = Path(header).read_text()
+    return bool(re.search(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+mos_\w+_mismatch\s*$", text))
+
+
 def printed(log, name):
     """The one value that the log prints as `name = value` (ngspice's print); none or several fail."""
     found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", log)

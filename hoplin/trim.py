@@ -61,14 +61,18 @@ def bits(code):
     return [(code >> k) & 1 for k in range(BITS)]
 
 
+def levels(vdd, code):
+    """The five trim sources' levels at a code, {'t0': ..., 't4': ...} as deck text (0 or VDD)."""
+    return {f"t{k}": f"{b * vdd:.6g}" for k, b in enumerate(bits(code))}
+
+
 AC_SOURCE = "VE ep vcmsrc dc 0 ac 0.5"
 
 
 def bench(vdd, code, source=AC_SOURCE):
     """The filter's bench lines (fixture, sources, the filter as xdut, the output load) at a code.
     `source` drives ep against vcmsrc (the p side's half of the EMF; EEN copies it inverted)."""
-    levels = {f"t{k}": f"{b * vdd:.6g}" for k, b in enumerate(bits(code))}
-    return FILTER_BENCH.format(root=ROOT, source=source, **levels)
+    return FILTER_BENCH.format(root=ROOT, source=source, **levels(vdd, code))
 
 
 def filter_lines(cells_netlist):
@@ -81,7 +85,7 @@ def sweep_deck(header, cells_netlist, vdd):
     """One deck: .ac at every code, one table trim_CODE.dat each (frequency, v(outp), v(outn))."""
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn)"]
     for code in CODES:
-        control += [f"alter VT{k} dc={b * vdd:.6g}" for k, b in enumerate(bits(code))]
+        control += [f"alter V{name.upper()} dc={level}" for name, level in levels(vdd, code).items()]
         control += ["ac dec 60 30meg 300meg", f"wrdata trim_{code}.dat v(outp) v(outn)"]
     return ("* Hoplin IF filter, trim search (hoplin/trim.py): .ac at each code\n"
             f".include {header}\n" + filter_lines(cells_netlist) + bench(vdd, 0)
