@@ -15,7 +15,9 @@
 * reference at IBIASF (opened in sleep) and gives the tails' gate vbn and the common-mode level vcm.
 *
 * Ports: inp/inn take the mixer's IF through on-chip MIM coupling; pd high is sleep, as for the
-* mixer; t0..t4 static CMOS trim code; vdd, vss.
+* mixer; t0..t4 static CMOS trim code, which holds f0 near 100 MHz only at the supply and
+* temperature where it was found (f0 follows Gm, and Gm = 1/(Rs + 1/gm) moves with both): the
+* system finds it again as they move; vdd, vss.
 
 .include hoplin_gmc_unit.spice
 .include hoplin_gmc_cmfb.spice

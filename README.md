@@ -152,7 +152,12 @@ with NMOS cascodes and long-channel PMOS loads whose gates each node pair's CMFB
 units set H(s) = (gm_in/C1) s / (s^2 + s gm_q/C1 + gm_1 gm_2/(C1 C2)) with gm_1 = gm_2 = 3 units
 and gm_in = gm_q = 1 unit, so Q = 3 and the gain is 1 by unit ratio. A 5-bit binary MIM bank on
 each node pair (t4..t0) trims f0; `hoplin/trim.py` finds the code, and each bench that needs a
-trimmed filter runs that search itself. **hoplin_rx** is the chain, the mixer and the filter on
+trimmed filter runs that search itself, at its own corner. A code holds f0 within 98 to 102 MHz
+only at the supply and temperature where it was found: found at 1.2 V and 27 C and then held, it
+leaves f0 outside that range at ss_hot and ff_hot (93.7 and 92.6 MHz), and the chain's gain at
+ff_hot just under the 3 dB row (2.8 to 2.9 dB over the first 300 ns; hand runs on the filter's
+schematic and the extracted mixer, design notes, item 50). So the system must find the code
+again as supply and temperature move. **hoplin_rx** is the chain, the mixer and the filter on
 the nets ifp/ifn. Both are first-cut transistors, not drawn yet: the filter is its schematic with
 junction areas and estimated wire loads, and the chain runs it behind the drawn mixer's reduced
 extracted netlist.
@@ -169,15 +174,20 @@ extracted netlist.
 
 Ports: `.subckt hoplin_gmc inp inn outp outn pd ibiasf t0 t1 t2 t3 t4 vdd vss` and
 `.subckt hoplin_rx rfp rfn lop lon outp outn pd ibias ibiasf t0 t1 t2 t3 t4 vdd vss`; IBIASF sinks a
-25 uA reference, PD high sleeps both. Blocks, one a file in cells/: hoplin_gmc_unit,
-hoplin_gmc_cmfb, hoplin_gmc_trim, hoplin_gmc_bias and the level above hoplin_gmc.
+25 uA reference, PD high sleeps both; t0..t4 take a static CMOS trim code (t4 the most
+significant), which holds f0 only at the supply and temperature where it was found. Blocks, one a
+file in cells/: hoplin_gmc_unit, hoplin_gmc_cmfb, hoplin_gmc_trim, hoplin_gmc_bias and the level
+above hoplin_gmc.
 
 The filter's and the chain's rows are the project's own (the architecture's Part 3 budgets; the
 specification locks none of them), in `signoff/hoplin_rx.toml`: kind models, the mixer's four
 locked corners, the drawn mixer by its reduced extracted netlist and the filter by its leaf
 blocks. Rows named gmc_* are the filter alone, on its schematic; rows named rx_* are the chain,
-the drawn mixer's extracted netlist with the filter's schematic behind it. The planted fault
-tests/faults/gm_q_two_units.patch (gm_q drawn as two units) must fail gmc_gain at every corner.
+the drawn mixer's extracted netlist with the filter's schematic behind it. Every row that reads
+the trimmed filter, f0 among them and every rx_* row, is taken with the code found at that
+corner, at its own supply and temperature; the CMFB margins are read at codes 0 and 31, the trim
+range's ends. The planted fault tests/faults/gm_q_two_units.patch (gm_q drawn as two units) must
+fail gmc_q at every corner.
 
 <!-- filter results table: made by docs/results.py from the CI run of 2026-12-26 (.ci/run on a clean clone of commit 5896cb1, empty HOME, 24.9 minutes on 8 cores) -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from | state |

@@ -977,3 +977,28 @@ development decks are described in each block's header.
     The mixer's figures in this run equal those of the CI run on cdc460c (the README's table is
     unchanged but for its run). The chain's wake deck is now the longest line: its wake run alone
     is 2 us of some 250 MOS at the 1.9 GHz signals' step.
+
+## The trim code across supply and temperature
+
+50. **The documents implied that a trim code holds f0 over supply and temperature; it does not.**
+    The README gave f0 100 MHz after trim and its filter table gmc_f0 and rx_gain met at four
+    corners, but every one of those benches runs the trim search again at its own corner, and
+    nothing said that t0..t4, static pins, hold f0 only where their code was found. Cause:
+    f0 = 3 Gm/(2 pi C) with Gm = 1/(Rs + 1/gm), and both 1/gm and the rppd's resistance move with
+    temperature and supply; a static code cannot follow them. Hand runs of 2026-12-26 (outside
+    the project's benches, through a scratch copy of signoff/hoplin_rx.toml with two more corners,
+    ss and ff at 1.2 V and 27 C with wcs and bcs passives): the trim search's own deck
+    (hoplin/trim.py, all 32 codes) on the filter's schematic finds code 12 at tt, 8 at ss and 19
+    at ff (f0 99.99, 98.99 and 99.90 MHz). Held, code 8 reads f0 101.53 MHz at ss_cold and
+    93.65 MHz at ss_hot, and code 19 92.60 MHz at ff_hot, against gmc_f0's 98 to 102 MHz; there
+    the filter's gain at 100 MHz reads -1.17 and -1.33 dB (peak -0.57 and -0.45 dB), against
+    -0.54 and -0.37 dB with the code found at the corner. The chain (rx_conv's deck on the
+    extracted mixer, run to 300 ns, windows of 10 ns): code 19 held at ff_hot reads 2.80, 2.81
+    and 2.90 dB at 90, 190 and 290 ns against 3.91, 3.92 and 3.97 dB at the corner's own code 14
+    (rx_gain 3 dB); code 8 held at ss_hot 4.05 to 4.08 dB against 4.76 to 4.78 dB at code 5. The
+    own codes' 90 ns figures equal the CI run on 5896cb1's rx_gain (3.915 and 4.756 dB). Fix, in
+    the documents: the README's filter section, its ports line and its table's introduction, the
+    filter's cell header and the trim search's docstring say that a code holds only at the supply
+    and temperature where it was found and that every row is taken with the code found at its
+    corner; the system must find the code again as they move. On-chip trim, a code found again
+    at each wake, is the architecture's later step (Part 6); it is not built.
