@@ -288,7 +288,10 @@ stands in `signoff/pending`.
 `.ci/run` took 24.9 minutes on 8 cores and 175.3 CPU-minutes (user plus system, `/usr/bin/time`
 over the whole run, nothing else running) on a clean clone with an empty HOME (the CI run named
 above), the three configurations side by side: within the plan's budget of 30 minutes on 8 cores
-and 180 CPU-minutes for the whole of CI; a 2-core machine would need about 88 minutes. The chain's
+and 180 CPU-minutes for the whole of CI; a 2-core machine would need about 88 minutes. The same
+circuits and figures on a clean clone of ea313e4 (2026-12-26, later the same day, nothing else
+running) took 32.2 minutes and 229.4 CPU-minutes, over both, with the runs' summed walls
+27% longer: listed as ci_time in `signoff/pending` (design notes, item 51). The chain's
 configuration takes about 84 of them, the mixer's two about 92; every planted fault rebuilds its
 own reduced netlist with `make extracted` and is caught at every corner. The longest runs are the
 chain's wake deck (725 to 933 s a corner under that load: 2 us after the PD edge, as the

@@ -1002,3 +1002,20 @@ development decks are described in each block's header.
     and temperature where it was found and that every row is taken with the code found at its
     corner; the system must find the code again as they move. On-chip trim, a code found again
     at each wake, is the architecture's later step (Part 6); it is not built.
+
+## CI time on the machine of 2026-12-26, later
+
+51. **CI missed its time budget with no bench changed** (.ci/run on a clean clone of ea313e4, empty
+    HOME, 2026-12-26, 8 cores, nothing else running: green, 32.2 minutes of wall (1935 s) and 229.4
+    CPU-minutes (user 13687 s, system 74 s), against the plan's 30 minutes and 180 CPU-minutes
+    (design review N6)). ea313e4 changes only text after b516479 (item 50), whose CI run the
+    architecture gives as 24.6 minutes and 172.6 CPU-minutes (Part 2); the README's two results
+    tables, written again by docs/results.py from this run's folders, read the same as from the CI
+    run on 5896cb1 (24.9 minutes and 175.3 CPU-minutes), and the same four planted faults were
+    caught. The runs' summed walls (docs/run_times.py on the run's folders) rose from 18178 to
+    23112 s, 27%, over 5896cb1's; the eleven longest benches took 10 to 40% longer each (rx_wake
+    4759 s against 3388, rx_twotone 3046 against 2422, the model bench 2642 against 2174). Cause:
+    not in the project; the same work took longer on this machine this time, and the budget's 3% of
+    CPU-minutes to spare lies inside that spread. Not yet cut: listed as ci_time. The cuts that
+    would give margin are the chain's two 1.9 GHz benches, which take about a third of the summed
+    walls.

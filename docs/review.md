@@ -58,6 +58,6 @@ Figures name their run:
 | F4 | The chain's IIP3 binds at ss_cold, not ss_hot | row gmc_iip3 (+5 dBV) at every corner; the cascade table at four corners in the design notes (item 47) with the mixer's two-tone at the chain's tones beside the chain's own rows rx_iip3 | open: the table is written (the filter sets the chain's intercept at every corner); the filter reads -6.0 to -9.2 dBV and the chain -11.2 to -12.3 dBm, both missed (pending, first recorded attempt) |
 | F5 | The drawn filter's layout fault would be trimmed out | rows gmc_cm_dm (a common-mode tone at f0 to the differential output, no mismatch, at most a tenth of its mismatch figure) and gmc_cm_dm_mismatch (24 samples at tt) | partly done: both rows run; the symmetric schematic reads numerical zero (below 4e-8 mV/V), the 24 samples -14.0 to +13.1 mV/V at 3 sigma (the CI run on 5896cb1); the layout fault waits for the drawn filter (pending: hoplin_gmc_drawn) |
 | N5 | The chain's gain row on the mixer's schematic would pass a chain under 3 dB | row rx_gain at every corner in signoff/hoplin_rx.toml, which lists the drawn mixer by its reduced extracted netlist | done: 5.46, 5.23, 4.76 and 3.91 dB at tt, ss_cold, ss_hot and ff_hot on the extracted mixer (the CI run on 5896cb1) |
-| N6 | The time budget could not close once the chain lands | the CI time in each closing note and the README; the mixer's configurations within 150 CPU-minutes, the whole of CI within 30 minutes and 180 CPU-minutes once the chain lands | done: .ci/run with the three configurations side by side took 24.9 minutes and 175.3 CPU-minutes (user 10434 s, system 82 s; the CI run on 5896cb1, 8 cores, nothing else running), the mixer's two configurations about 92 CPU-minutes and the chain's about 84 (their shares of the runs' summed walls); the first run with the chain (8853aac) took 180.6 CPU-minutes and was cut (design notes, items 48 and 49). 2-core estimate: about 88 minutes |
+| N6 | The time budget could not close once the chain lands | the CI time in each closing note and the README; the mixer's configurations within 150 CPU-minutes, the whole of CI within 30 minutes and 180 CPU-minutes once the chain lands | open: .ci/run with the three configurations side by side took 24.9 minutes and 175.3 CPU-minutes (user 10434 s, system 82 s; the CI run on 5896cb1, 8 cores, nothing else running), the mixer's two configurations about 92 CPU-minutes and the chain's about 84 (their shares of the runs' summed walls); the first run with the chain (8853aac) took 180.6 CPU-minutes and was cut (design notes, items 48 and 49). 2-core estimate: about 88 minutes; the CI run on ea313e4, whose figures are those of the CI run on 5896cb1, took 32.2 minutes and 229.4 CPU-minutes (user 13687 s, system 74 s), the runs' summed walls 27% longer (design notes, item 51; pending: ci_time) |
 
 Hoplin has no logic, so the specification's planted fault "in any logic" has nothing to act on.
