@@ -12,9 +12,10 @@ f0(0): anything else fails, since the filter could then not be trimmed.
 
 Each command bench that needs a trimmed filter calls search() first itself (benches share no
 results), so every figure comes with the code found at its own corner's supply and temperature,
-the only conditions where that code holds f0 near 100 MHz. The bench around the filter is the gain bench's: the input EMF from 270 ohm a side (the
-mixer's output resistance), 1 pF a side at the output, the 25 uA reference into IBIASF from VDD
-through a kit PMOS mirror output (benches/fixture.spice), PD low.
+the only conditions where that code holds f0 near 100 MHz. The bench around the filter is the gain
+bench's: the input EMF from 270 ohm a side (the mixer's output resistance), 1 pF a side at the
+output, the 25 uA reference into IBIASF from VDD through a kit PMOS mirror output
+(benches/fixture.spice), PD low.
 """
 
 import math

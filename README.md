@@ -288,15 +288,15 @@ stands in `signoff/pending`.
 `.ci/run` took 24.9 minutes on 8 cores and 175.3 CPU-minutes (user plus system, `/usr/bin/time`
 over the whole run, nothing else running) on a clean clone with an empty HOME (the CI run named
 above), the three configurations side by side: within the plan's budget of 30 minutes on 8 cores
-and 180 CPU-minutes for the whole of CI; a 2-core machine would need about 88 minutes. The same
-circuits and figures on a clean clone of ea313e4 (2026-12-26, later the same day, nothing else
-running) took 32.2 minutes and 229.4 CPU-minutes, over both, with the runs' summed walls
-27% longer: listed as ci_time in `signoff/pending` (design notes, item 51). The chain's
+and 180 CPU-minutes for the whole of CI; a 2-core machine would need about 88 minutes. The chain's
 configuration takes about 84 of them, the mixer's two about 92; every planted fault rebuilds its
 own reduced netlist with `make extracted` and is caught at every corner. The longest runs are the
 chain's wake deck (725 to 933 s a corner under that load: 2 us after the PD edge, as the
 specification defines it, of some 250 MOS at the 1.9 GHz signals' step), the chain's two-tone, and
-the mixer's model and wake benches (design notes, item 49, with the bench table). Magic writes one
+the mixer's model and wake benches (design notes, item 49, with the bench table). The same
+circuits and figures on a clean clone of ea313e4 (2026-12-26, later the same day, nothing else
+running) took 32.2 minutes and 229.4 CPU-minutes, over both budgets, with the runs' summed walls
+27% longer: listed as ci_time in `signoff/pending` (design notes, item 51). Magic writes one
 MOS instance a finger, 404 against 64 in the schematic, and ngspice's time follows that count; the
 reduced netlist has 60. The two-tone runs at a 5 ps time-step ceiling on it (the twotone bench,
 the model bench's fit and comparison runs, the records): at 15 ps it read 0.78 dB low, at 5 ps it

@@ -999,9 +999,10 @@ development decks are described in each block's header.
     own codes' 90 ns figures equal the CI run on 5896cb1's rx_gain (3.915 and 4.756 dB). Fix, in
     the documents: the README's filter section, its ports line and its table's introduction, the
     filter's cell header and the trim search's docstring say that a code holds only at the supply
-    and temperature where it was found and that every row is taken with the code found at its
-    corner; the system must find the code again as they move. On-chip trim, a code found again
-    at each wake, is the architecture's later step (Part 6); it is not built.
+    and temperature where it was found and that every row that reads the trimmed filter is taken
+    with the code found at its corner (the CMFB margins are read at codes 0 and 31); the system
+    must find the code again as they move. On-chip trim, a code found again at each wake, is the
+    architecture's later step (Part 6); it is not built.
 
 ## CI time on the machine of 2026-12-26, later
 
